@@ -1,0 +1,22 @@
+noise: input-referred noise from 175 to 225 kHz
+.include benches/fixture.spice
+
+xsupplies vdd vddh ibias vpr supplies
+xfixture inp inn outp outn drive fixture
+vsig drive inn dc 0 ac 1
+xdut inp inn outp outn vdd vddh 0 ibias vpr preamp
+
+.include benches/op.ctl
+
+.control
+ac lin 201 150k 250k
+let re_vin = real(v(inp) - v(inn))
+let im_vin = imag(v(inp) - v(inn))
+let re_vout = real(v(outp) - v(outn))
+let im_vout = imag(v(outp) - v(outn))
+wrdata ac.txt re_vin im_vin re_vout im_vout
+noise v(outp, outn) vsig lin 201 150k 250k
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,24 @@
+power: mean supply power after settling, from a transient
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+ibias vdd ibias {ibias_value}
+vpr vpr 0 {vpr_value}
+xfixture inp inn outp outn drive fixture
+vsig drive inn dc 0
+xdut inp inn outp outn vdd vddh 0 ibias vpr preamp
+
+.include benches/op.ctl
+
+.control
+save v(vdd) v(vddh) i(vdd) i(vddh)
+tran 1u 200u 0 1u
+linearize
+let vdd_v = v(vdd)
+let vddh_v = v(vddh)
+let idd = -i(vdd)
+let iddh = -i(vddh)
+wrdata power.txt vdd_v idd vddh_v iddh
+.endc
+.end

@@ -1,0 +1,39 @@
+startup: outputs 2 ms after a 10 us ramp of every supply and bias, the later supply last
+.include benches/fixture.spice
+.param vdd_delay=0 vddh_delay=0
+.csparam stop_time={max(vdd_delay, vddh_delay) + 2.01m}
+
+vdd vdd 0 pwl(0 0 {vdd_delay + 1n} 0 {vdd_delay + 10u} {vdd})
+vddh vddh 0 pwl(0 0 {vddh_delay + 1n} 0 {vddh_delay + 10u} {vddh})
+ibias vdd ibias pwl(0 0 {vdd_delay + 1n} 0 {vdd_delay + 10u} {ibias_value})
+vpr vpr 0 pwl(0 0 {vdd_delay + 1n} 0 {vdd_delay + 10u} {vpr_value})
+xfixture inp inn outp outn drive fixture
+vsig drive inn dc 0
+xdut inp inn outp outn vdd vddh 0 ibias vpr preamp
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vdd) v(outp) v(outn) v(xdut.xopen.vbn) v(xdut.xopen.vbp) v(xdut.xopen.rst)
+save v(xdut.xopen.xamp_p.gate_n) v(xdut.xopen.xamp_p.gate_p) v(xdut.xopen.xamp_n.gate_n) v(xdut.xopen.xamp_n.gate_p)
+save v(xdut.nwp) v(xdut.nwn)
+save @n.xdut.xopen.xamp_p.xmn.nsg13_lv_nmos[ids] @n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos[ids]
+tran 10u $&stop_time 0 2u uic
+linearize
+let vdd_v = v(vdd)
+let outp = v(outp)
+let outn = v(outn)
+let vbn = v(xdut.xopen.vbn)
+let vbp = v(xdut.xopen.vbp)
+let gn_p = v(xdut.xopen.xamp_p.gate_n)
+let gp_p = v(xdut.xopen.xamp_p.gate_p)
+let gn_n = v(xdut.xopen.xamp_n.gate_n)
+let gp_n = v(xdut.xopen.xamp_n.gate_p)
+let nw_p = v(xdut.nwp)
+let nw_n = v(xdut.nwn)
+let icore_p = @n.xdut.xopen.xamp_p.xmn.nsg13_lv_nmos[ids]
+let icore_n = @n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos[ids]
+let rst = v(xdut.xopen.rst)
+wrdata startup.txt vdd_v outp outn vbn vbp gn_p gp_p gn_n gp_n nw_p nw_n icore_p icore_n rst
+.endc
+.end

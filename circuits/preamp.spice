@@ -1,0 +1,7 @@
+* narrowband piezo preamplifier, both loops closed
+
+.include circuits/preamp_open.spice
+
+.subckt preamp INP INN OUTP OUTN VDD VDDH VSS IBIAS VPR
+xopen INP INN OUTP OUTN OUTP OUTN NWP NWN NWP NWN VDD VDDH VSS IBIAS VPR preamp_open
+.ends preamp

@@ -1,0 +1,47 @@
+* preamplifier with both loops brought out
+
+.include circuits/inv_amp.spice
+.include circuits/pseudo_res.spice
+.include circuits/error_amp.spice
+.include circuits/bias_gen.spice
+.include circuits/vref_div.spice
+.include circuits/por.spice
+
+* FBP/FBN are the feedback capacitors' side of each output,
+* NWEP/NWEN the error amplifiers' side of each well
+.subckt preamp_open INP INN OUTP OUTN FBP FBN NWP NWN NWEP NWEN VDD VDDH VSS IBIAS VPR
+
+* shared bias
+xbias IBIAS VBN VBP IEA1 IEA2 IPR VDD VDDH VSS bias_gen
+xprbias VBN VBP VREF VPRN VPRP VPRI IPR VDD VSS pr_bias
+xref VREF VDD VSS vref_div
+xpor RST RSTB VDD VDDH VSS por
+
+* channels
+xamp_p INP OUTP FBP NWP VBN VBP VPRN VPRP RST RSTB VDD VSS inv_amp
+xamp_n INN OUTN FBN NWN VBN VBP VPRN VPRP RST RSTB VDD VSS inv_amp
+
+* bulk loops, 5 pf integrators returned to vdd so each well follows the rail
+xea_p OUTP VREF NWEP IEA1 VDDH VSS error_amp
+xea_n OUTN VREF NWEN IEA2 VDDH VSS error_amp
+xint_p NWEP VDD cap_cmim w=57.5u l=57.5u
+xint_n NWEN VDD cap_cmim w=57.5u l=57.5u
+
+* input bias and reset
+xprin_p INP VREF VPRI pseudo_res_in
+xprin_n INN VREF VPRI pseudo_res_in
+xrstin_p INP RST VREF VSS sg13_lv_nmos w=0.15u l=1u
+xrstin_n INN RST VREF VSS sg13_lv_nmos w=0.15u l=1u
+
+* wire loads until the layout is extracted
+xwire_inp INP VSS cparasitic c=30f
+xwire_inn INN VSS cparasitic c=30f
+xwire_outp OUTP VSS cparasitic c=20f
+xwire_outn OUTN VSS cparasitic c=20f
+xwire_nwp NWP VSS cparasitic c=15f
+xwire_nwn NWN VSS cparasitic c=15f
+xwire_vref VREF VSS cparasitic c=40f
+xwire_vbn VBN VSS cparasitic c=40f
+xwire_vbp VBP VDD cparasitic c=40f
+
+.ends preamp_open

@@ -1,0 +1,44 @@
+* pseudo-resistors and their gate bias
+
+* nmos pair for the core gates, bulk on vss
+.subckt pseudo_res a b gate vss w=0.15u l=10u
+xm1 a gate mid vss sg13_lv_nmos w={w} l={l}
+xm2 mid gate b vss sg13_lv_nmos w={w} l={l}
+.ends pseudo_res
+
+* pmos pair for the inputs at vref, own well on the middle node
+.subckt pseudo_res_in a b gate
+xm1 a gate mid mid sg13_lv_pmos w=0.15u l=10u
+xm2 mid gate b mid sg13_lv_pmos w=0.15u l=10u
+.ends pseudo_res_in
+
+* gate bias of every pseudo-resistor
+* Each replica pair sits on the node that its pseudo-resistors hold (vbn, vbp or vref) with
+* the same finger width and length, so their saturation current is a fixed fraction of the
+* replica current at every corner.
+.subckt pr_bias vbn vbp vref vprn vprp vpri ipr vdd vss
+xin ipr ipr vdd vdd sg13_lv_pmos w=15u l=1u ng=50
+xsrcn xn ipr vdd vdd sg13_lv_pmos w=0.3u l=1u
+xsrcp vprp ipr vdd vdd sg13_lv_pmos w=1.5u l=1u ng=5
+
+* gate_n side
+* At ff and 70 C the replica needs almost no gate voltage, so a follower lifts its drain
+* out of triode. The capacitor keeps the two-pole loop stable.
+xrepn1 xn vprn midn vss sg13_lv_nmos w=7.2u l=10u ng=48
+xrepn2 midn vprn vbn vss sg13_lv_nmos w=7.2u l=10u ng=48
+xfoll vdd xn vprn vss sg13_lv_nmos w=0.15u l=10u
+xsink vprn vbn vss vss sg13_lv_nmos w=0.15u l=10u
+xcomp xn vss cap_cmim w=10u l=10u
+
+* gate_p side
+xrepp1 vprp vprp midp vss sg13_lv_nmos w=2.4u l=3u ng=8
+xrepp2 midp vprp vbp vss sg13_lv_nmos w=2.4u l=3u ng=8
+
+* input side, about 2 na drawn from vref
+xrepi1 midi vpri vref midi sg13_lv_pmos w=18u l=10u ng=120
+xrepi2 vpri vpri midi midi sg13_lv_pmos w=18u l=10u ng=120
+xsinki1 vpri vbn sinki1 vss sg13_lv_nmos w=0.15u l=10u
+xsinki2 sinki1 vbn sinki2 vss sg13_lv_nmos w=0.15u l=10u
+xsinki3 sinki2 vbn sinki3 vss sg13_lv_nmos w=0.15u l=10u
+xsinki4 sinki3 vbn vss vss sg13_lv_nmos w=0.15u l=10u
+.ends pr_bias

@@ -1,0 +1,170 @@
+Design notes
+============
+
+Each entry gives a failure met while the circuit was designed, its cause and
+the fix. Figures name the run that gave them and are from the schematic.
+
+Devices
+-------
+
+Finger width sets the current
+   The kit's PSP models scale current with finger width far from linearly: a
+   single 30 um NMOS finger passed 12.4 uA where ten 3 um fingers passed
+   3.3 uA, and a single 40 um PMOS finger passed 0.23 uA where eight 5 um
+   fingers passed 9.9 uA. Every replica, mirror and core pair therefore uses
+   the same finger width, and every ratio is a count of unit instances.
+
+Core current above its target
+   The NMOS replica is a diode near 0.2 V while the core NMOS runs at VDD/2,
+   and at 1 um length that is worth 20 to 40 % more current (3.17, 2.86 and
+   3.58 uA at tt, slow_cold and fast_hot with a tenfold core). The core NMOS is
+   now eight replica units (24 um), which gives 2.46 uA at tt and 2.87 uA at
+   fast_hot in the ac bench. The spread over the corners stays, because the
+   replica's drain moves with VBN (0.27 V at slow_cold, 0.12 V at fast_hot).
+
+Core current spread with mismatch
+   With one replica unit on each side, the core current varied by 10 % sigma
+   over the mismatch samples, and the operating-point check refused one psrr
+   sample at tt with 3.16 uA. Each replica is now four units at 250 nA, fed by
+   a tenfold mirror from IBIAS, which therefore rises from 25 nA to 100 nA
+   (four input units). The spread fell to 3.4 % sigma at tt, but fast_hot sits
+   15 % high before mismatch, and 3 of 30 psrr samples there are still refused
+   with 3.00 to 3.06 uA. A replica whose drain sits at VDD/2 would remove the
+   corner term, and is the next step.
+
+Pseudo-resistors
+----------------
+
+Gate current against the 2 Gohm floor
+   The core PMOS gate tunnels 3.3, 7.5 and 13 pA at slow_cold, tt and
+   fast_hot, so a 2 Gohm pseudo-resistor would leave gate_p 26 mV or more from
+   VBP. The gate_p pseudo-resistor is held near 0.09 Gohm instead, which adds
+   about 4 nV/rtHz per channel and puts a corner near 600 Hz inside the bulk
+   loop. The gate_n pseudo-resistor reads 2.5, 2.8 and 0.9 Gohm. The noise
+   and bulk-loop rows carry the consequence.
+
+One fixed gate voltage spreads the resistance by 1e6
+   A PMOS pseudo-resistor on a fixed gate measured 1e10 to 2e14 ohm between
+   the corners, and at 2e14 ohm the operating point failed silently. Each
+   pseudo-resistor is now biased by a replica pair of the same finger size that
+   sits on the node it holds and carries a fixed share of the IPR current, so
+   its resistance is Ut over that share at every corner. The VPR pin is left
+   without a load, which departs from the specification and is listed in
+   signoff/pending.
+
+gate_n replica in triode at fast_hot
+   At ff and 70 C the replica needs almost no gate voltage, so its drain sat a
+   few mV above its source. A follower lifts the drain, and a 150 fF cmim keeps
+   that two-pole loop stable.
+
+Gain
+----
+
+Closed-loop gain short of 20 dB
+   With Cin/Cf drawn at 10 the gain was 18.0 to 18.15 dB, because the core's
+   open-loop gain is only about 50 (NMOS gds at 1 um length) against a loop
+   factor near 1/12. Cf is drawn at Cin/12.5 less the core's gate-drain
+   capacitance (9.9 fF NMOS, 15.6 fF PMOS, measured at the operating point),
+   so the closed-loop ratio is near 9.6 (19.6 to 19.8 dB over the corners in
+   the block bench). A longer core (2 um) gave only 0.06 dB.
+
+Error amplifier
+---------------
+
+Mirror ratios set by width
+   Ratios drawn by width gave 19 nA sinks and 71 nA in all. Every ratio is now
+   a count of identical 1u/20u units, and the amplifier draws 51 to 56 nA.
+
+Mirror pole near 18 kHz
+   Long mirror devices on 1.5 nA of folded current added 9 degrees of lag at
+   the integrator's unity frequency. The folded current was raised to about
+   4 nA and the mirror shortened to 1u/10u, leaving 1.3 degrees.
+
+Gain at fast_hot
+   The NMOS bias diode sits at only 2 Ut at ff and 70 C, which pushed the
+   folding sinks out of saturation and left 57 dB. A four-device stack above
+   the diode and 10 um cascodes restore 63.5 dB.
+
+Top of the well range
+   Two weak-inversion devices cannot both be saturated in 5 Ut, so the gain
+   at NW = VDDH - 0.15 V falls to 41 to 57 dB. At the nominal well (near
+   VDD - 0.1 V) there is at least 0.34 V of headroom. Not fixed.
+
+Slow start of the error amplifier
+   About 1 pF of cascode gate charged by 2.5 nA delays start-up by 44 to
+   113 us. Halving the NMOS unit length helped a little. It stays well inside
+   the 0.3 ms minimum reset.
+
+Bias and reset
+--------------
+
+Mirror copies high at fast_hot
+   With a 2u/4u unit the mirror's Vgs was 74 mV, below 4 Ut. A 2u/8u unit and
+   a stacked input cascode hold every copy's drain at the input diode's Vds.
+
+IPR sink 27 % high
+   Long weak-inversion devices have a low output resistance in this model. IPR
+   is cascoded like the other sinks.
+
+Reset static current 19 nA at fast_hot
+   A 1 um NMOS off across VDD leaked 3.3 nA, which held the timing node 125 mV
+   below VDD and left the Schmitt trigger half on. Off devices across VDD are
+   stacked 0.13 um NMOS, which leak less because of the halo, and the reset
+   now draws about 1 nA at fast_hot.
+
+Reset watches VDD only
+   A late VDDH would leave the outputs near a rail after release. The timing
+   node is held at 0 while VDDH is missing, and the block bench shows the
+   release 582, 901 and 326 us after a VDDH that arrives 5 ms late.
+
+Benches
+-------
+
+A sourced control file replaced the circuit
+   ``source`` in an ngspice control block loads the file as a new circuit, so
+   every device lookup after it failed. The shared operating-point block is
+   now an included file with its own ``.control`` section.
+
+Loop benches saw no cell
+   signoff writes only the listed cells that a deck reaches, so a bench that
+   instantiated the open-loop subcircuit got none. The open-loop amplifier is
+   its own file and a listed cell.
+
+Positive feedback read as a good margin
+   A loop gain that starts at 180 degrees was normalised to 180 and read as
+   a large margin. The phase is now taken at the crossover itself, in
+   (-360, 0] degrees, so positive feedback reads as no margin, while the
+   capacitive loop, whose low end leads through the input coupling, keeps its
+   113 degrees. Tests hold both cases.
+
+Operating point at slow_cold
+   At slow_cold ngspice's newton solve, its gmin stepping and its source
+   stepping all fail, and the transient operating point that follows stops
+   in the middle of a reset, with gate_p 50 mV low and both cores near
+   3.5 uA. The operating-point check refuses those runs, as intended, so the
+   rows at slow_cold print no figure. The design is sound there: a run given
+   node sets for every node (taken from a temperature sweep from 27 to 0 C,
+   which converges step by step) settles at once, with gate_n 0.57 mV from
+   VBN and gate_p 0.25 mV from VBP. Node sets for the error amplifiers and the
+   reset together are the ones that matter. The likely cause is that both
+   steppings pass through the Schmitt trigger's fold, and the jump of the
+   reset outputs lands on the gigaohm gate nodes, because a run whose gate
+   switches are driven by fixed levels, with the reset block still in place,
+   converges. Attempts, each run on the ac bench at slow_cold:
+
+   1. itl1=1000, gminsteps and srcsteps of 100, gminfactor of 2 and 1.2,
+      rshunt of 1e12 to 1e14 ohm, gshunt, gmin=1e-15, KLU, and pivtol from
+      1e-13 to 1e-21: the newton solve still fails.
+   2. Node sets on the reset outputs and timing chain, both wells and both
+      outputs, a temperature or VDDH sweep before the operating point, and a
+      stronger or longer reset output stage: still fails.
+   3. A 50 ms transient operating point (``optran 1 1 1 10u 50m 0``): close,
+      but the differential input across the 1 nF plate settles over seconds,
+      so gate_n still sat 2.5 mV from VBN and the check refused it. It also
+      added about ten minutes to CI, so it was taken out.
+
+   The rows at slow_cold stay in signoff/pending until the reset is changed
+   so that it has no hysteresis fold in the operating point, or the benches
+   find their operating point another way. The startup rows, which start from
+   zero with uic, and the bulk_loop bench, whose probes change the matrix
+   enough to converge, do give figures at slow_cold.

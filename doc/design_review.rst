@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work, by reading and hand calculation
+with the kit's model cards. No simulation was part of the review. Each finding
+below is kept with the failing case, its severity, the fix taken into the
+design, and the bench, row or test that covers it. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Startup with uic at slow_cold: a gate must move 0.2 to 0.3 V through a
+       pseudo-resistor that passes about 2 Ut/R, which takes 5 to 90 ms for
+       2.9 pF, so OUT sits near VDD at 2 ms.
+     - serious
+     - The ``por`` block holds every gate on its replica and the inputs on
+       VREF for 0.3 to 1 ms after the supplies rise, through kit MOS switches.
+     - Row startup_offset with ten mismatch samples at every corner. The
+       startup bench also prints the release time, the gate-to-replica
+       distance, both wells and both core currents at 2 ms.
+   * - R2
+     - One VPR cannot keep every pseudo-resistor between 2 Gohm at fast_hot
+       and the leakage limit at slow_cold, because VDD, process and
+       temperature move the conductance by 1e3 to 1e4.
+     - serious
+     - With start-up handled by R1, only the lower bound and leakage remain.
+       Each pseudo-resistor is a pair of the device type whose threshold
+       tracks its node, biased by a replica pair on that node that carries a
+       fixed share of the IPR current, so its resistance hardly moves with
+       the corner. The VPR pin is left without a load (listed in
+       signoff/pending).
+     - The operating-point check of every bench (gates within 2 mV of their
+       replicas) at every corner. The block bench of ``inv_amp`` prints every
+       pseudo-resistor's resistance.
+   * - R3
+     - The floating transducer leaves the common-mode bulk loop with 27 to 34
+       degrees of margin, while a probe on one well reads 41 to 55 degrees.
+     - serious
+     - The bulk_loop bench breaks both wells at once, in phase and in
+       antiphase, and prints the worse margin and the higher crossover. Every
+       bench carries 1 pF of pad capacitance on INP and INN.
+     - Rows pm_bulk_loop and bulk_crossover at every corner.
+   * - R4
+     - A core sized for 3 nV/rtHz of flicker noise adds 115 fF of gate-drain
+       capacitance to Cf, which does not follow the cmim corner, and the gain
+       falls to 17.7 dB at fast_hot.
+     - serious
+     - The core stays near 20 to 50 um wide at 1 um length, Cf is drawn as
+       Cin/10 less the core's Cgd, and flicker noise takes 8.5 nV/rtHz of the
+       budget.
+     - Row gain_200k at every corner.
+   * - R5
+     - The noise budget left out the gate pseudo-resistors, whose 4kT/R is
+       referred through the full Cin (2.5 uV in 50 kHz at 15 to 22 Mohm).
+     - serious
+     - A pseudo-resistor term in the Python budget at the lowest resistance
+       over the corners. The 2 Gohm floor holds at the inputs only: the core
+       PMOS gate current (up to 13 pA) forces gate_p down to 0.09 Gohm and
+       gate_n reads 0.9 Gohm at fast_hot, which the noise row absorbs.
+     - Row noise_in at every corner, and the budget's test of that term.
+   * - R6
+     - The kit's PMOS body factor gives gmb/gm of 0.12 to 0.15, so the well
+       is worth only +20/-40 mV of threshold at slow_cold against 3.5 to 5 mV
+       sigma of core-to-replica mismatch.
+     - minor
+     - gm_EA/C_int raised about three times, the core PMOS made 1.5 times
+       weaker than its replica ratio, replicas sized for under 3 mV sigma.
+     - Row startup_offset with mismatch, and the well voltage of each sample
+       printed by the startup bench.
+   * - R7
+     - VDD 0.84 V with VDDH 1.08 V leaves 0.09 V of reverse well range and is
+       in no corner.
+     - minor
+     - That pairing joins the crossing runs of the startup and bulk_loop
+       benches at 0 and 70 C.
+     - Not run yet; listed in signoff/pending.
+   * - R8
+     - At slow_cold the pseudo-resistor conductance of 1e-14 S is near
+       ngspice's pivtol, and a failed operating point becomes a transient one.
+     - minor
+     - Every bench writes its operating point, and the post script prints no
+       figure when a gate is more than 2 mV from its replica, a well is out
+       of range or a core current is more than 20 % from 2.5 uA.
+     - Every row at slow_cold, and the tests of the operating-point check. The
+       check refuses the slow_cold runs today, because ngspice's operating
+       point does not converge there (see the design notes).
+   * - R9
+     - PSRR depends on core current mismatch and on the input common-mode
+       impedance, not on capacitor matching.
+     - minor
+     - Pad capacitance in every bench and a core NMOS of 24 um2.
+     - Rows psrr_vdd and psrr_vdd_stretch with 30 samples at every corner.
+   * - R10
+     - The derivation gives a little over 6.0 uV, not 6.0 uV.
+     - minor
+     - The budget derives 6.23 uV (6.19 uV with 12 dB and 6 dB taken as
+       factors of 4 and 2) and holds the specification's 6.0 uV.
+     - The budget's test against a hand value.
+   * - R11
+     - A 2 ms start-up transient at a 10 ns step is 2e5 steps, which would
+       take most of the CI time over thirty runs.
+     - minor
+     - The startup deck limits its step to 2 us after the ramp and saves
+       only the nodes it measures.
+     - The CI time recorded in the README.
+   * - S1
+     - VDD rises at 0 ms and VDDH at 5 ms. Reset ends while the error
+       amplifiers are unpowered, so the outputs sit near a rail when VDDH
+       arrives, and the well cannot restore them within 2 ms.
+     - serious
+     - The reset delay starts only once VDD and VDDH are both present.
+     - The project's rows startup_vdd_first and startup_vddh_first at every
+       corner, and the block bench of ``por`` with VDDH 5 ms late.
+   * - S2
+     - After reset at VDD 0.84 V, a rail step to 0.76 V leaves the gates with
+       their old charge for milliseconds to seconds, the core current falls
+       to about 40 % and the upper band edge to about 230 kHz.
+     - serious
+     - Not fixed yet. A reset-request input and a stated largest step
+       without it are planned.
+     - Listed in signoff/pending.

@@ -1,0 +1,1 @@
+"""Budget and measurements of the narrowband piezo preamplifier."""

@@ -1,0 +1,169 @@
+"""Figures of one bench run, printed as 'name = number' from the tables in $SIGNOFF_DIR.
+
+Usage: python3 -m preamp.post BENCH [FOLDER]
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+CENTRE = 200e3
+BAND = (175e3, 225e3)
+CORE_CURRENT = 2.5e-6
+OPERATING_POINT = ["vdd_v", "vddh_v", "vbn", "vbp", "gn_p", "gp_p", "gn_n", "gp_n",
+                   "nw_p", "nw_n", "icore_p", "icore_n"]
+
+
+def checked_point(folder):
+    point = {name: float(column[0]) for name, column in
+             measure.read_table(folder / "op.txt", OPERATING_POINT).items()}
+    faults = measure.operating_point_faults(point, point["vdd_v"], point["vddh_v"], CORE_CURRENT)
+    if faults:
+        raise MeasureError("operating point: " + "; ".join(faults))
+    return point
+
+
+def pin_transfer(folder, name="ac.txt"):
+    table = measure.read_table(folder / name, ["frequency", "re_vin", "im_vin", "re_vout", "im_vout"])
+    return table["frequency"], measure.complex_column(table, "vout") / measure.complex_column(table, "vin")
+
+
+def ac(folder):
+    checked_point(folder)
+    frequency, transfer = pin_transfer(folder)
+    lower, upper = measure.band_edges(frequency, transfer)
+    figures = {"gain_db": measure.gain_db_at(frequency, transfer, CENTRE), "f_upper_khz": upper / 1e3}
+    if lower is not None:
+        figures["f_lower_hz"] = lower
+    return figures
+
+
+def noise(folder):
+    checked_point(folder)
+    frequency, transfer = pin_transfer(folder)
+    table = measure.read_table(folder / "noise.txt", ["frequency", "onoise_spectrum"])
+    if len(table["frequency"]) != len(frequency) or not np.allclose(table["frequency"], frequency, rtol=1e-9):
+        raise MeasureError("the noise and ac sweeps are not on one grid")
+    density = table["onoise_spectrum"] / np.abs(transfer)
+    return {"vn_in_uv": measure.band_rms(frequency, density, *BAND) * 1e6,
+            "vn_200k_nv": measure.interpolate_log(frequency, density, CENTRE) * 1e9}
+
+
+def psrr(folder):
+    checked_point(folder)
+    table = measure.read_table(folder / "psrr.txt",
+                               ["frequency", "re_vin", "im_vin", "re_vout", "im_vout", "re_vsup", "im_vsup"])
+    frequency = table["frequency"]
+    signal = measure.complex_column(table, "vout") / measure.complex_column(table, "vin")
+    supply = measure.complex_column(table, "vsup")
+    at = int(np.argmin(np.abs(frequency - CENTRE)))
+    if abs(frequency[at] - CENTRE) > 1e-6 * CENTRE:
+        raise MeasureError("the sweep has no point at 200 kHz")
+    return {"psrr_db": measure.psrr_db(signal[at], supply[at])}
+
+
+def startup(folder):
+    names = ["time", "vdd_v", "outp", "outn", "vbn", "vbp", "gn_p", "gp_p", "gn_n", "gp_n",
+             "nw_p", "nw_n", "icore_p", "icore_n", "rst"]
+    table = measure.read_table(folder / "startup.txt", names)
+    end = {name: float(column[-1]) for name, column in table.items()}
+    if end["time"] < 2.0e-3:
+        raise MeasureError(f"the transient stops at {end['time'] * 1e3:.3f} ms, before 2 ms")
+    mid = end["vdd_v"] / 2
+    released = np.nonzero((table["rst"][:-1] >= mid) & (table["rst"][1:] < mid))[0]
+    figures = {"offset_mv": measure.worst((abs(end["outp"] - mid), abs(end["outn"] - mid)), lowest=False) * 1e3,
+               "release_us": float(table["time"][released[-1] + 1]) * 1e6 if len(released) else math.nan,
+               "gate_error_mv": measure.worst((abs(end["gn_p"] - end["vbn"]), abs(end["gp_p"] - end["vbp"]),
+                                               abs(end["gn_n"] - end["vbn"]), abs(end["gp_n"] - end["vbp"])),
+                                              lowest=False) * 1e3,
+               "nw_p_v": end["nw_p"], "nw_n_v": end["nw_n"],
+               "icore_p_ua": end["icore_p"] * 1e6, "icore_n_ua": end["icore_n"] * 1e6}
+    if math.isnan(figures["release_us"]):
+        raise MeasureError("the reset never released")
+    return figures
+
+
+def loop_margins(folder, name, sides):
+    columns = ["frequency"] + [f"{part}_{kind}_{side}" for side in sides
+                               for kind in ("vv", "ii") for part in ("re", "im")]
+    table = measure.read_table(folder / name, columns)
+    results = []
+    for side in sides:
+        gain = measure.loop_gain(measure.complex_column(table, f"vv_{side}"),
+                                 measure.complex_column(table, f"ii_{side}"))
+        results.append(measure.phase_margin(table["frequency"], gain))
+    return results
+
+
+def cap_loop(folder):
+    checked_point(folder)
+    margins = loop_margins(folder, "loop.txt", ("p", "n"))
+    return {"pm_deg": measure.worst(margin for margin, _ in margins),
+            "crossover_mhz": measure.worst((crossover for _, crossover in margins), lowest=False) / 1e6}
+
+
+def bulk_loop(folder):
+    checked_point(folder)
+    margins = loop_margins(folder, "loop.txt", ("common", "differential"))
+    return {"pm_deg": measure.worst(margin for margin, _ in margins),
+            "crossover_khz": measure.worst((crossover for _, crossover in margins), lowest=False) / 1e3,
+            "pm_common_deg": margins[0][0], "pm_differential_deg": margins[1][0]}
+
+
+def power(folder):
+    checked_point(folder)
+    table = measure.read_table(folder / "power.txt", ["time", "vdd_v", "idd", "vddh_v", "iddh"])
+    time = table["time"]
+    start, stop = time[0] + 0.5 * (time[-1] - time[0]), time[-1]
+    total = (measure.mean_power(time, table["vdd_v"], table["idd"], start, stop)
+             + measure.mean_power(time, table["vddh_v"], table["iddh"], start, stop))
+    return {"power_uw": total * 1e6}
+
+
+def burst(folder):
+    checked_point(folder)
+    frequency, transfer = pin_transfer(folder)
+    gain = measure.gain_db_at(frequency, transfer, CENTRE)
+    table = measure.read_table(folder / "burst.txt", ["time", "vin", "vout", "window_start", "window_stop"])
+    start, stop = float(table["window_start"][0]), float(table["window_stop"][0])
+    amplitude_in = measure.sine_amplitude(table["time"], table["vin"], CENTRE, start, stop)
+    amplitude_out = measure.sine_amplitude(table["time"], table["vout"], CENTRE, start, stop)
+    burst_gain = 20 * math.log10(amplitude_out / amplitude_in)
+    return {"gain_error_db": abs(burst_gain - gain), "burst_gain_db": burst_gain,
+            "vin_peak_mv": amplitude_in * 1e3}
+
+
+def ripple(folder):
+    checked_point(folder)
+    table = measure.read_table(folder / "ripple.txt", ["time", "vout", "window_start", "window_stop"])
+    start, stop = float(table["window_start"][0]), float(table["window_stop"][0])
+    return {"spur_mv": measure.sine_amplitude(table["time"], table["vout"], CENTRE, start, stop) * 1e3}
+
+
+BENCHES = {function.__name__: function for function in
+           (ac, noise, psrr, startup, cap_loop, bulk_loop, power, burst, ripple)}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m preamp.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"{arguments[0]}: no figure, {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
