@@ -19,8 +19,9 @@ xcinp in gate_p cap_cmim w=40.8u l=40.8u
 xcfn fb gate_n cap_cmim w=11.2u l=11.2u
 xcfp fb gate_p cap_cmim w=11.04u l=11.04u
 
-* gate bias, gate_p needs the low value because of the pmos gate current
-xprn vbn gate_n vprn vss pseudo_res w=0.15u l=10u
+* gate bias, both near 0.09 gohm: gate_p because of the pmos gate current, gate_n to
+* follow a supply step
+xprn vbn gate_n vprn vss pseudo_res w=0.3u l=3u
 xprp vbp gate_p vprp vss pseudo_res w=0.3u l=3u
 
 * reset switches, minimum width to keep injection and leakage small

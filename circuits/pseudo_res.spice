@@ -18,17 +18,14 @@ xm2 mid gate b mid sg13_lv_pmos w=0.15u l=10u
 * replica current at every corner.
 .subckt pr_bias vbn vbp vref vprn vprp vpri ipr vdd vss
 xin ipr ipr vdd vdd sg13_lv_pmos w=15u l=1u ng=50
-xsrcn xn ipr vdd vdd sg13_lv_pmos w=0.3u l=1u
+xsrcn vprn ipr vdd vdd sg13_lv_pmos w=1.5u l=1u ng=5
 xsrcp vprp ipr vdd vdd sg13_lv_pmos w=1.5u l=1u ng=5
 
-* gate_n side
-* At ff and 70 C the replica needs almost no gate voltage, so a follower lifts its drain
-* out of triode. The capacitor keeps the two-pole loop stable.
-xrepn1 xn vprn midn vss sg13_lv_nmos w=7.2u l=10u ng=48
-xrepn2 midn vprn vbn vss sg13_lv_nmos w=7.2u l=10u ng=48
-xfoll vdd xn vprn vss sg13_lv_nmos w=0.15u l=10u
-xsink vprn vbn vss vss sg13_lv_nmos w=0.15u l=10u
-xcomp xn vss cap_cmim w=10u l=10u
+* gate_n side, the same 0.09 gohm as gate_p
+* A gate that settles in about 0.3 ms follows its replica through a VDD step, where a
+* 2.5 gohm one left the core current 50 % low for several ms.
+xrepn1 vprn vprn midn vss sg13_lv_nmos w=2.4u l=3u ng=8
+xrepn2 midn vprn vbn vss sg13_lv_nmos w=2.4u l=3u ng=8
 
 * gate_p side
 xrepp1 vprp vprp midp vss sg13_lv_nmos w=2.4u l=3u ng=8

@@ -28,8 +28,8 @@ Core current spread with mismatch
    sample at tt with 3.16 uA. Each replica is now four units at 250 nA, fed by
    a tenfold mirror from IBIAS, which therefore rises from 25 nA to 100 nA
    (four input units). The spread fell to 3.4 % sigma at tt, but fast_hot sits
-   15 % high before mismatch, and 3 of 30 psrr samples there are still refused
-   with 3.00 to 3.06 uA. A replica whose drain sits at VDD/2 would remove the
+   15 % high before mismatch, and 4 of 30 psrr samples there are still refused
+   with 3.00 to 3.09 uA. A replica whose drain sits at VDD/2 would remove the
    corner term, and is the next step.
 
 Pseudo-resistors
@@ -40,8 +40,17 @@ Gate current against the 2 Gohm floor
    fast_hot, so a 2 Gohm pseudo-resistor would leave gate_p 26 mV or more from
    VBP. The gate_p pseudo-resistor is held near 0.09 Gohm instead, which adds
    about 4 nV/rtHz per channel and puts a corner near 600 Hz inside the bulk
-   loop. The gate_n pseudo-resistor reads 2.5, 2.8 and 0.9 Gohm. The noise
-   and bulk-loop rows carry the consequence.
+   loop. The noise and bulk-loop rows carry the consequence.
+
+VDD step leaves the core current low
+   With gate_n on a 2.5 Gohm pseudo-resistor, a VDD step from 0.84 to 0.76 V
+   after release moved gate_n through the common-mode coupling of Cf and held
+   it there for several ms: 2 ms after the step the core current was 49 %
+   below 2.5 uA at tt (supply_step bench). gate_n now has the same 0.09 Gohm
+   pair as gate_p, biased by the same kind of replica pair, and follows VBN
+   in about 0.3 ms. The error 2 ms after the step fell to 1.3 % at tt. The
+   input noise rose from 4.29 to 4.31 uV at tt, and the common-mode margin of
+   the bulk loop fell from 77 to 64 degrees at tt (59 at fast_hot).
 
 One fixed gate voltage spreads the resistance by 1e6
    A PMOS pseudo-resistor on a fixed gate measured 1e10 to 2e14 ohm between
@@ -53,9 +62,10 @@ One fixed gate voltage spreads the resistance by 1e6
    signoff/pending.
 
 gate_n replica in triode at fast_hot
-   At ff and 70 C the replica needs almost no gate voltage, so its drain sat a
-   few mV above its source. A follower lifts the drain, and a 150 fF cmim keeps
-   that two-pole loop stable.
+   At ff and 70 C a 48-finger replica on 2.5 nA needed almost no gate voltage,
+   so its drain sat a few mV above its source, and a follower had to lift it.
+   The lower gate_n resistance above needs a replica on 8 fingers at 12.5 nA,
+   which is diode-connected like the gate_p one, so the follower is gone.
 
 Gain
 ----
@@ -114,8 +124,9 @@ Reset static current 19 nA at fast_hot
 
 Reset watches VDD only
    A late VDDH would leave the outputs near a rail after release. The timing
-   node is held at 0 while VDDH is missing, and the block bench shows the
-   release 582, 901 and 326 us after a VDDH that arrives 5 ms late.
+   node is held at 0 while VDDH is missing, and the rows startup_vdd_first
+   and startup_vddh_first start the whole amplifier with either supply 5 ms
+   late.
 
 Benches
 -------
@@ -139,32 +150,38 @@ Positive feedback read as a good margin
 
 Operating point at slow_cold
    At slow_cold ngspice's newton solve, its gmin stepping and its source
-   stepping all fail, and the transient operating point that follows stops
-   in the middle of a reset, with gate_p 50 mV low and both cores near
-   3.5 uA. The operating-point check refuses those runs, as intended, so the
-   rows at slow_cold print no figure. The design is sound there: a run given
-   node sets for every node (taken from a temperature sweep from 27 to 0 C,
-   which converges step by step) settles at once, with gate_n 0.57 mV from
-   VBN and gate_p 0.25 mV from VBP. Node sets for the error amplifiers and the
-   reset together are the ones that matter. The likely cause is that both
-   steppings pass through the Schmitt trigger's fold, and the jump of the
-   reset outputs lands on the gigaohm gate nodes, because a run whose gate
-   switches are driven by fixed levels, with the reset block still in place,
-   converges. Attempts, each run on the ac bench at slow_cold:
+   stepping all failed, and the transient operating point that followed
+   stopped in the middle of a reset, with gate_p 50 mV low and both cores
+   near 3.5 uA. The operating-point check refused those runs, as intended.
+   A run given node sets for every node (taken from a temperature sweep from
+   27 to 0 C, which converges step by step) settled at once, and so did a run
+   whose gate switches were driven by fixed levels. The cause was the reset's
+   Schmitt trigger: both steppings pass through the fold of its hysteresis,
+   and the jump of the reset outputs lands on the gigaohm gate nodes. With the
+   two feedback devices taken out, the operating point converges at every
+   corner. The reset now sharpens its edge with a 0.6 pF kick capacitor from
+   RSTB back to the timing node instead, which has no fold in DC. The input
+   inverter's NMOS devices were made weak (0.3u/4u) to raise its threshold,
+   and the timing resistor grew to 13 segments (about 57 Mohm), so the
+   release stays at 401, 582 and 780 us at fast_hot, tt and slow_cold.
+   Attempts before the cause was found, each run on the ac bench at
+   slow_cold:
 
    1. itl1=1000, gminsteps and srcsteps of 100, gminfactor of 2 and 1.2,
       rshunt of 1e12 to 1e14 ohm, gshunt, gmin=1e-15, KLU, and pivtol from
-      1e-13 to 1e-21: the newton solve still fails.
+      1e-13 to 1e-21: the newton solve still failed.
    2. Node sets on the reset outputs and timing chain, both wells and both
       outputs, a temperature or VDDH sweep before the operating point, and a
-      stronger or longer reset output stage: still fails.
+      stronger or longer reset output stage: still failed.
    3. A 50 ms transient operating point (``optran 1 1 1 10u 50m 0``): close,
       but the differential input across the 1 nF plate settles over seconds,
-      so gate_n still sat 2.5 mV from VBN and the check refused it. It also
-      added about ten minutes to CI, so it was taken out.
+      so gate_n still sat 2.5 mV from VBN and the check refused it.
 
-   The rows at slow_cold stay in signoff/pending until the reset is changed
-   so that it has no hysteresis fold in the operating point, or the benches
-   find their operating point another way. The startup rows, which start from
-   zero with uic, and the bulk_loop bench, whose probes change the matrix
-   enough to converge, do give figures at slow_cold.
+   With mismatch, 20 of 30 psrr samples at slow_cold still fail to converge,
+   with the same signature. Runs of one such sample (seed 2) whose gate
+   switches are driven by fixed levels, or whose wells are held by sources,
+   converge. The likely cause is that gmin stepping releases the reset while
+   gmin still outweighs the gigaohm gate nodes, so the gates jump. Attempts
+   on that sample: source stepping alone (50 and 200 steps), gmin stepping
+   alone, and node sets on the reset nodes, the inputs and VREF. All failed,
+   so psrr_vdd stays in signoff/pending.

@@ -22,6 +22,8 @@ design, and the bench, row or test that covers it. No requirement was eased.
      - serious
      - The ``por`` block holds every gate on its replica and the inputs on
        VREF for 0.3 to 1 ms after the supplies rise, through kit MOS switches.
+       Its edge is sharpened by a kick capacitor, not by a latching Schmitt
+       trigger, whose fold stopped ngspice's operating point at slow_cold.
      - Row startup_offset with ten mismatch samples at every corner. The
        startup bench also prints the release time, the gate-to-replica
        distance, both wells and both core currents at 2 ms.
@@ -62,8 +64,9 @@ design, and the bench, row or test that covers it. No requirement was eased.
      - serious
      - A pseudo-resistor term in the Python budget at the lowest resistance
        over the corners. The 2 Gohm floor holds at the inputs only: the core
-       PMOS gate current (up to 13 pA) forces gate_p down to 0.09 Gohm and
-       gate_n reads 0.9 Gohm at fast_hot, which the noise row absorbs.
+       PMOS gate current (up to 13 pA) forces gate_p down to 0.09 Gohm, and
+       gate_n takes the same value to follow a supply step (S2). The noise
+       row absorbs both.
      - Row noise_in at every corner, and the budget's test of that term.
    * - R6
      - The kit's PMOS body factor gives gmb/gm of 0.12 to 0.15, so the well
@@ -89,8 +92,8 @@ design, and the bench, row or test that covers it. No requirement was eased.
        figure when a gate is more than 2 mV from its replica, a well is out
        of range or a core current is more than 20 % from 2.5 uA.
      - Every row at slow_cold, and the tests of the operating-point check. The
-       check refuses the slow_cold runs today, because ngspice's operating
-       point does not converge there (see the design notes).
+       check caught exactly this case, which a latching reset caused (see the
+       design notes).
    * - R9
      - PSRR depends on core current mismatch and on the input common-mode
        impedance, not on capacitor matching.
@@ -123,6 +126,8 @@ design, and the bench, row or test that covers it. No requirement was eased.
        their old charge for milliseconds to seconds, the core current falls
        to about 40 % and the upper band edge to about 230 kHz.
      - serious
-     - Not fixed yet. A reset-request input and a stated largest step
-       without it are planned.
-     - Listed in signoff/pending.
+     - The case held: 2 ms after the step the core current was 49 % low at
+       tt. gate_n now has a 0.09 Gohm pseudo-resistor, like gate_p, and
+       follows VBN in about 0.3 ms, so no reset request is needed.
+     - The project's rows supply_step_current and supply_step_offset at every
+       corner.

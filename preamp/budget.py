@@ -47,7 +47,7 @@ class Design:
     gate_parasitic = 0.9e-12      # on gate_p, device and wiring
     output_load = 2e-12
     band = (175e3, 225e3)
-    pseudo_resistor_floor = 2e9   # lowest over the corners, at fast_hot
+    pseudo_resistor_floor = 0.09e9  # gate pseudo-resistors, set low by the pmos gate current
     hot = 70.0
     rm = 500.0                    # transducer motional resistance
     plate = 1e-9
@@ -84,7 +84,7 @@ def capacitive_division(design=Design()):
 
 
 def pseudo_resistor_density(design=Design()):
-    """Four gate pseudo-resistors at their floor, each referred through its half input capacitor at 200 kHz.
+    """Four gate pseudo-resistors at their lowest value, each referred through its half input capacitor at 200 kHz.
 
     Two per channel add in quadrature, and the two channels again, so the sum is twice one of them.
     """

@@ -89,6 +89,18 @@ def startup(folder):
     return figures
 
 
+def supply_step(folder):
+    table = measure.read_table(folder / "step.txt", ["time", "vdd_v", "outp", "outn", "icore_p", "icore_n", "step_time"])
+    time, step = table["time"], float(table["step_time"][0])
+    if time[-1] < step + 2.0e-3:
+        raise MeasureError(f"the transient stops at {time[-1] * 1e3:.3f} ms, before 2 ms after the step")
+    end = {name: float(column[-1]) for name, column in table.items()}
+    mid = end["vdd_v"] / 2
+    errors = [abs(end[f"icore_{side}"] - CORE_CURRENT) / CORE_CURRENT * 100 for side in ("p", "n")]
+    return {"current_error_pct": measure.worst(errors, lowest=False),
+            "offset_mv": measure.worst((abs(end["outp"] - mid), abs(end["outn"] - mid)), lowest=False) * 1e3}
+
+
 def loop_margins(folder, name, sides):
     columns = ["frequency"] + [f"{part}_{kind}_{side}" for side in sides
                                for kind in ("vv", "ii") for part in ("re", "im")]
@@ -147,7 +159,7 @@ def ripple(folder):
 
 
 BENCHES = {function.__name__: function for function in
-           (ac, noise, psrr, startup, cap_loop, bulk_loop, power, burst, ripple)}
+           (ac, noise, psrr, startup, supply_step, cap_loop, bulk_loop, power, burst, ripple)}
 
 
 def main(arguments):

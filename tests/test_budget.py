@@ -22,11 +22,11 @@ def test_pseudo_resistor_term_follows_its_floor():
     low = budget.pseudo_resistor_density(budget.Design())
 
     class Lower(budget.Design):
-        pseudo_resistor_floor = 0.5e9
+        pseudo_resistor_floor = budget.Design.pseudo_resistor_floor / 4
 
     assert budget.pseudo_resistor_density(Lower()) == pytest.approx(2 * low, rel=1e-9)
-    # one 2 Gohm device at 70 C through 2.5 pF at 200 kHz
-    one = math.sqrt(4 * 1.380649e-23 * 343.15 / 2e9) / (2 * math.pi * 200e3 * 2.5e-12)
+    # one 0.09 Gohm device at 70 C through 2.5 pF at 200 kHz
+    one = math.sqrt(4 * 1.380649e-23 * 343.15 / 0.09e9) / (2 * math.pi * 200e3 * 2.5e-12)
     assert low == pytest.approx(2 * one, rel=1e-9)
 
 

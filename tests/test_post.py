@@ -157,3 +157,25 @@ def test_burst_error_against_the_ac_gain(tmp_path, capsys):
     assert code == 0
     assert figures["gain_error_db"] == pytest.approx(gain - 20 * math.log10(5), abs=0.01)
     assert figures["vin_peak_mv"] == pytest.approx(1.0, rel=0.01)
+
+
+@pytest.mark.parametrize("currents, worst", [((2.5e-6, 1.0e-6), 60.0), ((1.0e-6, 2.5e-6), 60.0), ((2.8e-6, 2.3e-6), 12.0)])
+def test_supply_step_reports_the_worse_core(tmp_path, capsys, currents, worst):
+    time = np.arange(0, 5.01e-3 + 1e-9, 10e-6)
+    ones = np.ones_like(time)
+    write_table(tmp_path / "step.txt", {"time": time, "vdd_v": 0.76 * ones, "outp": 0.383 * ones, "outn": 0.376 * ones,
+                                        "icore_p": currents[0] * ones, "icore_n": currents[1] * ones,
+                                        "step_time": 3e-3 * ones})
+    code, figures, _ = run("supply_step", tmp_path, capsys)
+    assert code == 0
+    assert figures["current_error_pct"] == pytest.approx(worst, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_supply_step_refuses_a_short_run(tmp_path, capsys):
+    time = np.arange(0, 4.0e-3, 10e-6)
+    ones = np.ones_like(time)
+    write_table(tmp_path / "step.txt", {"time": time, "vdd_v": 0.76 * ones, "outp": 0.38 * ones, "outn": 0.38 * ones,
+                                        "icore_p": 2.5e-6 * ones, "icore_n": 2.5e-6 * ones, "step_time": 3e-3 * ones})
+    code, _, error = run("supply_step", tmp_path, capsys)
+    assert code == 1 and "before 2 ms after the step" in error

@@ -1,0 +1,28 @@
+supply_step: VDD falls from 0.84 to 0.76 V after the reset has released
+.include benches/fixture.spice
+.param vdd_high=0.84 vdd_low=0.76 step_time=3m
+
+vdd vdd 0 pwl(0 0 10u {vdd_high} {step_time} {vdd_high} {step_time + 10u} {vdd_low})
+vddh vddh 0 pwl(0 0 10u {vddh})
+ibias vdd ibias pwl(0 0 10u {ibias_value})
+vpr vpr 0 pwl(0 0 10u {vpr_value})
+xfixture inp inn outp outn drive fixture
+vsig drive inn dc 0
+xdut inp inn outp outn vdd vddh 0 ibias vpr preamp
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vdd) v(outp) v(outn)
+save @n.xdut.xopen.xamp_p.xmn.nsg13_lv_nmos[ids] @n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos[ids]
+tran 10u 5.01m 0 2u uic
+linearize
+let vdd_v = v(vdd)
+let outp = v(outp)
+let outn = v(outn)
+let icore_p = @n.xdut.xopen.xamp_p.xmn.nsg13_lv_nmos[ids]
+let icore_n = @n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos[ids]
+let step_time = vdd_v * 0 + 3m
+wrdata step.txt vdd_v outp outn icore_p icore_n step_time
+.endc
+.end

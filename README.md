@@ -39,28 +39,31 @@ which CI prints.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| gain_200k | 18.0 to 21.0 dB | 19.75 dB | 19.67 dB, fast_hot | open: no figure at slow_cold |
-| f_upper | at least 350 kHz | 747 kHz | 747 kHz, tt | open: no figure at slow_cold |
-| noise_in | at most 6.0 uV rms | 4.29 uV | 4.67 uV, fast_hot | open: no figure at slow_cold |
-| psrr_vdd (30 samples) | at least 30 dB | 53.7 dB | 53.7 dB, tt | open: slow_cold, and 3 samples at fast_hot refused |
-| psrr_vdd_stretch | at least 40 dB | 53.7 dB | as psrr_vdd | stretch |
-| startup_offset (10 samples) | at most 15 mV | 5.3 mV | 5.6 mV, fast_hot | met |
-| pm_cap_loop | at least 50 deg | 113.0 deg | 112.9 deg, fast_hot | open: no figure at slow_cold |
-| pm_bulk_loop | at least 50 deg | 77.5 deg | 75.3 deg, fast_hot | met |
+| gain_200k | 18.0 to 21.0 dB | 19.76 dB | 19.67 dB, fast_hot | met |
+| f_upper | at least 350 kHz | 766 kHz | 756 kHz, slow_cold | met |
+| noise_in | at most 6.0 uV rms | 4.31 uV | 4.83 uV, fast_hot | met |
+| psrr_vdd (30 samples) | at least 30 dB | 51.5 dB | 51.5 dB, tt | open: samples refused at fast_hot and slow_cold |
+| psrr_vdd_stretch | at least 40 dB | 51.5 dB | as psrr_vdd | stretch |
+| startup_offset (10 samples) | at most 15 mV | 4.7 mV | 5.2 mV, fast_hot | met |
+| pm_cap_loop | at least 50 deg | 113.1 deg | 113.0 deg, fast_hot | met |
+| pm_bulk_loop | at least 50 deg | 64.4 deg | 58.8 deg, fast_hot | met |
 | bulk_crossover | at most 17.5 kHz | 7.0 kHz | 7.6 kHz, fast_hot | met |
-| power_total | at most 8.5 uW at tt | 5.97 uW | tt only | met |
-| burst_tt | at most 1 dB | 0.003 dB | tt only | met |
-| burst | at most 1 dB | 0.003 dB | 0.003 dB, tt | open: no figure at slow_cold |
-| ripple_spur | reported | 6e-6 mV | nominal devices only | stretch |
+| power_total | at most 8.5 uW at tt | 6.09 uW | tt only | met |
+| burst_tt | at most 1 dB | 0.001 dB | tt only | met |
+| burst | at most 1 dB | 0.001 dB | 0.001 dB, slow_cold | met |
+| ripple_spur | reported | 8e-7 mV | nominal devices only | stretch |
 | model_gain | at most 0.5 dB | | | open: the model is not built |
 | packet_errors | at most 1 bit | | | stretch, not built |
-| startup_vdd_first (own row) | at most 15 mV | 2.1 mV | 2.1 mV, fast_hot | met |
-| startup_vddh_first (own row) | at most 15 mV | 2.1 mV | 2.1 mV, fast_hot | met |
+| startup_vdd_first (own row) | at most 15 mV | 1.8 mV | 2.1 mV, fast_hot | met |
+| startup_vddh_first (own row) | at most 15 mV | 1.8 mV | 2.1 mV, fast_hot | met |
+| supply_step_current (own row) | at most 20 % | 1.3 % | 9.8 %, fast_hot | met |
+| supply_step_offset (own row) | at most 15 mV | 1.8 mV | 2.1 mV, fast_hot | met |
 
-No row has a figure at slow_cold from the benches that need an operating
-point, because ngspice's operating point does not converge there. The
-operating-point check then refuses the run and prints no figure. The cause
-and the attempts so far are in `doc/design_notes.rst`.
+The psrr row is open because the operating-point check refuses some mismatch
+samples: 4 of 30 at fast_hot, whose core current is 20 to 24 % over its
+target, and 20 of 30 at slow_cold, whose operating point does not converge in
+ngspice. The figures above are the worst of the samples that gave one. The
+cause and the attempts so far are in `doc/design_notes.rst`.
 
 ## Pins
 
