@@ -119,12 +119,12 @@ IPR sink 27 % high
 Reset static current 19 nA at fast_hot
    A 1 um NMOS off across VDD leaked 3.3 nA, which held the timing node 125 mV
    below VDD and left the Schmitt trigger half on. Off devices across VDD are
-   stacked 0.13 um NMOS, which leak less because of the halo, and the reset
-   now draws about 1 nA at fast_hot.
+   stacked 0.13 um NMOS, which leak less because of the halo. That version
+   drew about 1 nA at fast_hot once released.
 
 Reset watches VDD only
    A late VDDH would leave the outputs near a rail after release. The timing
-   node is held at 0 while VDDH is missing, and the rows startup_vdd_first
+   node is held in its reset state while VDDH is missing, and the rows startup_vdd_first
    and startup_vddh_first start the whole amplifier with either supply 5 ms
    late.
 
@@ -155,16 +155,18 @@ Operating point at slow_cold
    near 3.5 uA. The operating-point check refused those runs, as intended.
    A run given node sets for every node (taken from a temperature sweep from
    27 to 0 C, which converges step by step) settled at once, and so did a run
-   whose gate switches were driven by fixed levels. The cause was the reset's
-   Schmitt trigger: both steppings pass through the fold of its hysteresis,
-   and the jump of the reset outputs lands on the gigaohm gate nodes. With the
-   two feedback devices taken out, the operating point converges at every
-   corner. The reset now sharpens its edge with a 0.6 pF kick capacitor from
-   RSTB back to the timing node instead, which has no fold in DC. The input
-   inverter's NMOS devices were made weak (0.3u/4u) to raise its threshold,
-   and the timing resistor grew to 13 segments (about 57 Mohm), so the
-   release stays at 401, 582 and 780 us at fast_hot, tt and slow_cold.
-   Attempts before the cause was found, each run on the ac bench at
+   whose gate switches were driven by fixed levels. Two causes were found in
+   the reset block. First, the fold of its Schmitt trigger's hysteresis,
+   which both steppings must pass. Second, with the timing node charged from
+   VDD through 57 Mohm, gmin stepping held it low, so the reset released only
+   once gmin fell near 1e-8 S, where gmin still outweighed the gigaohm gate
+   nodes, and the gates jumped. The reset now has no latch, its timing
+   capacitor returns to VDD and its resistor to VSS, so the released state
+   has the timing node at 0 V whatever gmin is. A PMOS whose gate is VDDH
+   holds the node at VDD while VDDH is missing. The release comes at 421,
+   576 and 753 us (fast_hot, tt, slow_cold, block bench), and every
+   operating point now converges, with all 30 psrr samples at slow_cold.
+   Attempts before the causes were found, each run on the ac bench at
    slow_cold:
 
    1. itl1=1000, gminsteps and srcsteps of 100, gminfactor of 2 and 1.2,
@@ -176,12 +178,17 @@ Operating point at slow_cold
    3. A 50 ms transient operating point (``optran 1 1 1 10u 50m 0``): close,
       but the differential input across the 1 nF plate settles over seconds,
       so gate_n still sat 2.5 mV from VBN and the check refused it.
+   4. The Schmitt trigger without its feedback devices and a kick capacitor
+      in their place: the nominal operating point converged, but 20 of 30
+      mismatch samples did not, which led to the second cause.
 
-   With mismatch, 20 of 30 psrr samples at slow_cold still fail to converge,
-   with the same signature. Runs of one such sample (seed 2) whose gate
-   switches are driven by fixed levels, or whose wells are held by sources,
-   converge. The likely cause is that gmin stepping releases the reset while
-   gmin still outweighs the gigaohm gate nodes, so the gates jump. Attempts
-   on that sample: source stepping alone (50 and 200 steps), gmin stepping
-   alone, and node sets on the reset nodes, the inputs and VREF. All failed,
-   so psrr_vdd stays in signoff/pending.
+Timestep too small at the reset release
+   With the new reset, one startup or supply-step run in thirty stopped with
+   'timestep too small' at the release, each time at a different sample and
+   corner. Tighter abstol or chgtol, the trapezoidal method, a 1 pF
+   capacitor on the IBIAS line and a shorter time step each cured one case
+   and exposed another. A 150 fF capacitor on RST and on RSTB slows their
+   edges to about 100 ns, which also keeps the switch charge injection small,
+   and no run has failed since (signoff run of this revision). The IBIAS
+   capacitor was kept, because the cascode gate line is otherwise only the
+   100 nA diode stack.

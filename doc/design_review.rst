@@ -22,8 +22,9 @@ design, and the bench, row or test that covers it. No requirement was eased.
      - serious
      - The ``por`` block holds every gate on its replica and the inputs on
        VREF for 0.3 to 1 ms after the supplies rise, through kit MOS switches.
-       Its edge is sharpened by a kick capacitor, not by a latching Schmitt
-       trigger, whose fold stopped ngspice's operating point at slow_cold.
+       Its timing node decays from VDD to VSS and feeds a plain inverter
+       chain, because a latching Schmitt trigger, and a timing node that gmin
+       stepping held low, stopped ngspice's operating point at slow_cold.
      - Row startup_offset with ten mismatch samples at every corner. The
        startup bench also prints the release time, the gate-to-replica
        distance, both wells and both core currents at 2 ms.

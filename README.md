@@ -25,7 +25,7 @@ power-on reset holds every gate on its replica and both inputs on VREF until
  IBIAS o-- bias_gen: tenfold mirror, NMOS and PMOS replicas, sinks --> VBN VBP IEA1 IEA2 IPR
            pr_bias: replica pairs that bias every pseudo-resistor  --> VPRN VPRP VPRI
  VDD   o-- vref_div: two rhigh strings                              --> VREF = VDD/2
- VDD, VDDH o-- por: rhigh and cmim delay, Schmitt trigger          --> RST, RSTB
+ VDD, VDDH o-- por: rhigh and cmim delay, inverter chain             --> RST, RSTB
 ```
 
 ## Results
@@ -42,16 +42,16 @@ which CI prints.
 | gain_200k | 18.0 to 21.0 dB | 19.76 dB | 19.67 dB, fast_hot | met |
 | f_upper | at least 350 kHz | 766 kHz | 756 kHz, slow_cold | met |
 | noise_in | at most 6.0 uV rms | 4.31 uV | 4.83 uV, fast_hot | met |
-| psrr_vdd (30 samples) | at least 30 dB | 51.5 dB | 51.5 dB, tt | open: samples refused at fast_hot and slow_cold |
-| psrr_vdd_stretch | at least 40 dB | 51.5 dB | as psrr_vdd | stretch |
-| startup_offset (10 samples) | at most 15 mV | 4.7 mV | 5.2 mV, fast_hot | met |
+| psrr_vdd (30 samples) | at least 30 dB | 50.2 dB | 49.3 dB, slow_cold | open: 8 samples refused at fast_hot |
+| psrr_vdd_stretch | at least 40 dB | 50.2 dB | as psrr_vdd | stretch |
+| startup_offset (10 samples) | at most 15 mV | 3.8 mV | 4.4 mV, fast_hot | met |
 | pm_cap_loop | at least 50 deg | 113.1 deg | 113.0 deg, fast_hot | met |
 | pm_bulk_loop | at least 50 deg | 64.4 deg | 58.8 deg, fast_hot | met |
 | bulk_crossover | at most 17.5 kHz | 7.0 kHz | 7.6 kHz, fast_hot | met |
 | power_total | at most 8.5 uW at tt | 6.09 uW | tt only | met |
 | burst_tt | at most 1 dB | 0.001 dB | tt only | met |
 | burst | at most 1 dB | 0.001 dB | 0.001 dB, slow_cold | met |
-| ripple_spur | reported | 8e-7 mV | nominal devices only | stretch |
+| ripple_spur | reported | 1.3e-6 mV | nominal devices only | stretch |
 | model_gain | at most 0.5 dB | | | open: the model is not built |
 | packet_errors | at most 1 bit | | | stretch, not built |
 | startup_vdd_first (own row) | at most 15 mV | 1.8 mV | 2.1 mV, fast_hot | met |
@@ -59,11 +59,10 @@ which CI prints.
 | supply_step_current (own row) | at most 20 % | 1.3 % | 9.8 %, fast_hot | met |
 | supply_step_offset (own row) | at most 15 mV | 1.8 mV | 2.1 mV, fast_hot | met |
 
-The psrr row is open because the operating-point check refuses some mismatch
-samples: 4 of 30 at fast_hot, whose core current is 20 to 24 % over its
-target, and 20 of 30 at slow_cold, whose operating point does not converge in
-ngspice. The figures above are the worst of the samples that gave one. The
-cause and the attempts so far are in `doc/design_notes.rst`.
+The psrr row is open because the operating-point check refuses 8 of the 30
+mismatch samples at fast_hot, whose core current is 20 to 29 % over its
+2.5 uA target. The figures above are the worst of the samples that gave one.
+The cause is in `doc/design_notes.rst`.
 
 ## Pins
 
@@ -94,7 +93,7 @@ installed on the machines that build the project. Only its last line,
 verdict is `SIGNOFF OPEN`, and CI passes on that.
 
 CI installs numpy and pytest from PyPI, and `make` and `patch` from Debian
-where they are missing. A whole CI run took about 6 minutes on 8 cores.
+where they are missing. A whole CI run took about 5 minutes on 8 cores.
 
 ## Layout of the repository
 
