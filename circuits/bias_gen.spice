@@ -4,7 +4,7 @@
 * input stack
 * the upper diode sets the cascode gate at IBIAS, so every cascoded copy
 * holds its mirror drain at the input diode's own vgs
-* 1 pf on the cascode gate line, which the reset release otherwise kicks through the cascodes
+* 1 pf on the cascode gate line, which is otherwise held only by the 100 na diode stack
 xdecouple IBIAS VSS cap_cmim w=26u l=26u
 xcascin IBIAS IBIAS gate VSS sg13_lv_nmos w=4u l=4u ng=4   ; four cascode units at 25 na each
 xdiode1 gate gate VSS VSS sg13_lv_nmos w=2u l=8u   ; long unit for matching, weak inversion at 25 na

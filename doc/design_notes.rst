@@ -64,7 +64,7 @@ One fixed gate voltage spreads the resistance by 1e6
 gate_n replica in triode at fast_hot
    At ff and 70 C a 48-finger replica on 2.5 nA needed almost no gate voltage,
    so its drain sat a few mV above its source, and a follower had to lift it.
-   The lower gate_n resistance above needs a replica on 8 fingers at 12.5 nA,
+   The lower gate_n resistance above needs a replica on 8 fingers at 2.5 nA,
    which is diode-connected like the gate_p one, so the follower is gone.
 
 Gain
