@@ -147,7 +147,7 @@ def burst(folder):
     amplitude_in = measure.sine_amplitude(table["time"], table["vin"], CENTRE, start, stop)
     amplitude_out = measure.sine_amplitude(table["time"], table["vout"], CENTRE, start, stop)
     burst_gain = 20 * math.log10(amplitude_out / amplitude_in)
-    return {"gain_error_db": abs(burst_gain - gain), "burst_gain_db": burst_gain,
+    return {"gain_error_db": abs(burst_gain - gain), "ac_gain_db": gain, "burst_gain_db": burst_gain,
             "vin_peak_mv": amplitude_in * 1e3}
 
 

@@ -157,6 +157,7 @@ def test_burst_error_against_the_ac_gain(tmp_path, capsys):
     assert code == 0
     assert figures["gain_error_db"] == pytest.approx(gain - 20 * math.log10(5), abs=0.01)
     assert figures["vin_peak_mv"] == pytest.approx(1.0, rel=0.01)
+    assert figures["ac_gain_db"] == pytest.approx(gain, abs=0.01)
 
 
 @pytest.mark.parametrize("currents, worst", [((2.5e-6, 1.0e-6), 60.0), ((1.0e-6, 2.5e-6), 60.0), ((2.8e-6, 2.3e-6), 12.0)])
