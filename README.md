@@ -93,7 +93,7 @@ installed on the machines that build the project. Only its last line,
 verdict is `SIGNOFF OPEN`, and CI passes on that.
 
 CI installs numpy and pytest from PyPI, and `make` and `patch` from Debian
-where they are missing. A whole CI run took about 5 minutes on 8 cores.
+where they are missing. A whole CI run took about 4 minutes on 8 cores (3 min 50 s on a clean clone).
 
 ## Layout of the repository
 
