@@ -1,6 +1,7 @@
 startup: outputs 2 ms after a 10 us ramp of every supply and bias, the later supply last
 .include benches/fixture.spice
 .param vdd_delay=0 vddh_delay=0
+.csparam last_ramp={max(vdd_delay, vddh_delay)}
 .csparam stop_time={max(vdd_delay, vddh_delay) + 2.01m}
 
 vdd vdd 0 pwl(0 0 {vdd_delay + 1n} 0 {vdd_delay + 10u} {vdd})
@@ -34,6 +35,7 @@ let nw_n = v(xdut.nwn)
 let icore_p = @n.xdut.xopen.xamp_p.xmn.nsg13_lv_nmos[ids]
 let icore_n = @n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos[ids]
 let rst = v(xdut.xopen.rst)
-wrdata startup.txt vdd_v outp outn vbn vbp gn_p gp_p gn_n gp_n nw_p nw_n icore_p icore_n rst
+let settle_from = vdd_v * 0 + last_ramp
+wrdata startup.txt vdd_v outp outn vbn vbp gn_p gp_p gn_n gp_n nw_p nw_n icore_p icore_n rst settle_from
 .endc
 .end

@@ -1,6 +1,7 @@
 supply_step: VDD falls from 0.84 to 0.76 V after the reset has released
 .include benches/fixture.spice
 .param vdd_high=0.84 vdd_low=0.76 step_time=3m
+.csparam step_at={step_time}
 
 vdd vdd 0 pwl(0 0 10u {vdd_high} {step_time} {vdd_high} {step_time + 10u} {vdd_low})
 vddh vddh 0 pwl(0 0 10u {vddh})
@@ -22,7 +23,7 @@ let outp = v(outp)
 let outn = v(outn)
 let icore_p = @n.xdut.xopen.xamp_p.xmn.nsg13_lv_nmos[ids]
 let icore_n = @n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos[ids]
-let step_time = vdd_v * 0 + 3m
-wrdata step.txt vdd_v outp outn icore_p icore_n step_time
+let settle_from = vdd_v * 0 + step_at
+wrdata step.txt vdd_v outp outn icore_p icore_n settle_from
 .endc
 .end

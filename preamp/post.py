@@ -68,16 +68,28 @@ def psrr(folder):
     return {"psrr_db": measure.psrr_db(signal[at], supply[at])}
 
 
+def settled_end(table, label):
+    """The last row of a transient, which must lie 2 ms or more after the supply event it settles from."""
+    event = float(table["settle_from"][0])
+    end = {name: float(column[-1]) for name, column in table.items()}
+    if end["time"] < event + 2.0e-3:
+        raise MeasureError(f"the transient stops at {end['time'] * 1e3:.3f} ms, before 2 ms after {label}")
+    return end
+
+
+def midrail_offset_mv(end):
+    mid = end["vdd_v"] / 2
+    return measure.worst((abs(end["outp"] - mid), abs(end["outn"] - mid)), lowest=False) * 1e3
+
+
 def startup(folder):
     names = ["time", "vdd_v", "outp", "outn", "vbn", "vbp", "gn_p", "gp_p", "gn_n", "gp_n",
-             "nw_p", "nw_n", "icore_p", "icore_n", "rst"]
+             "nw_p", "nw_n", "icore_p", "icore_n", "rst", "settle_from"]
     table = measure.read_table(folder / "startup.txt", names)
-    end = {name: float(column[-1]) for name, column in table.items()}
-    if end["time"] < 2.0e-3:
-        raise MeasureError(f"the transient stops at {end['time'] * 1e3:.3f} ms, before 2 ms")
+    end = settled_end(table, "the later supply ramp")
     mid = end["vdd_v"] / 2
     released = np.nonzero((table["rst"][:-1] >= mid) & (table["rst"][1:] < mid))[0]
-    figures = {"offset_mv": measure.worst((abs(end["outp"] - mid), abs(end["outn"] - mid)), lowest=False) * 1e3,
+    figures = {"offset_mv": midrail_offset_mv(end),
                "release_us": float(table["time"][released[-1] + 1]) * 1e6 if len(released) else math.nan,
                "gate_error_mv": measure.worst((abs(end["gn_p"] - end["vbn"]), abs(end["gp_p"] - end["vbp"]),
                                                abs(end["gn_n"] - end["vbn"]), abs(end["gp_n"] - end["vbp"])),
@@ -90,15 +102,11 @@ def startup(folder):
 
 
 def supply_step(folder):
-    table = measure.read_table(folder / "step.txt", ["time", "vdd_v", "outp", "outn", "icore_p", "icore_n", "step_time"])
-    time, step = table["time"], float(table["step_time"][0])
-    if time[-1] < step + 2.0e-3:
-        raise MeasureError(f"the transient stops at {time[-1] * 1e3:.3f} ms, before 2 ms after the step")
-    end = {name: float(column[-1]) for name, column in table.items()}
-    mid = end["vdd_v"] / 2
+    table = measure.read_table(folder / "step.txt",
+                               ["time", "vdd_v", "outp", "outn", "icore_p", "icore_n", "settle_from"])
+    end = settled_end(table, "the step")
     errors = [abs(end[f"icore_{side}"] - CORE_CURRENT) / CORE_CURRENT * 100 for side in ("p", "n")]
-    return {"current_error_pct": measure.worst(errors, lowest=False),
-            "offset_mv": measure.worst((abs(end["outp"] - mid), abs(end["outn"] - mid)), lowest=False) * 1e3}
+    return {"current_error_pct": measure.worst(errors, lowest=False), "offset_mv": midrail_offset_mv(end)}
 
 
 def loop_margins(folder, name, sides):

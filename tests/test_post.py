@@ -83,14 +83,15 @@ def test_psrr(tmp_path, capsys):
     assert figures["psrr_db"] == pytest.approx(20 * math.log10(math.hypot(9, 3) / 0.1), abs=1e-3)
 
 
-def startup_table(folder, outp=0.405, outn=0.392, release=0.6e-3, stop=2.01e-3):
+def startup_table(folder, outp=0.405, outn=0.392, release=0.6e-3, stop=2.01e-3, settle_from=0.0):
     time = np.arange(0, stop + 1e-9, 10e-6)
     ones = np.ones_like(time)
     write_table(folder / "startup.txt", {
         "time": time, "vdd_v": 0.8 * ones, "outp": outp * ones, "outn": outn * ones,
         "vbn": 0.18 * ones, "vbp": 0.5 * ones, "gn_p": 0.181 * ones, "gp_p": 0.5 * ones,
         "gn_n": 0.18 * ones, "gp_n": 0.4985 * ones, "nw_p": 0.7 * ones, "nw_n": 0.7 * ones,
-        "icore_p": 2.5e-6 * ones, "icore_n": 2.5e-6 * ones, "rst": np.where(time < release, 0.8, 0.0)})
+        "icore_p": 2.5e-6 * ones, "icore_n": 2.5e-6 * ones, "rst": np.where(time < release, 0.8, 0.0),
+        "settle_from": settle_from * ones})
 
 
 @pytest.mark.parametrize("outp, outn, worst", [(0.405, 0.392, 8.0), (0.392, 0.405, 8.0), (0.412, 0.399, 12.0)])
@@ -106,6 +107,10 @@ def test_startup_offset_is_the_worse_side(tmp_path, capsys, outp, outn, worst):
 def test_startup_refuses_a_short_run_and_a_held_reset(tmp_path, capsys):
     startup_table(tmp_path, stop=1.5e-3)
     assert run("startup", tmp_path, capsys)[0] == 1
+    # a supply 5 ms late needs the run to reach 7 ms
+    startup_table(tmp_path, stop=6.0e-3, release=5.6e-3, settle_from=5e-3)
+    code, _, error = run("startup", tmp_path, capsys)
+    assert code == 1 and "before 2 ms after the later supply ramp" in error
     startup_table(tmp_path, release=3e-3)
     code, _, error = run("startup", tmp_path, capsys)
     assert code == 1 and "never released" in error
@@ -166,7 +171,7 @@ def test_supply_step_reports_the_worse_core(tmp_path, capsys, currents, worst):
     ones = np.ones_like(time)
     write_table(tmp_path / "step.txt", {"time": time, "vdd_v": 0.76 * ones, "outp": 0.383 * ones, "outn": 0.376 * ones,
                                         "icore_p": currents[0] * ones, "icore_n": currents[1] * ones,
-                                        "step_time": 3e-3 * ones})
+                                        "settle_from": 3e-3 * ones})
     code, figures, _ = run("supply_step", tmp_path, capsys)
     assert code == 0
     assert figures["current_error_pct"] == pytest.approx(worst, abs=1e-6)
@@ -177,6 +182,6 @@ def test_supply_step_refuses_a_short_run(tmp_path, capsys):
     time = np.arange(0, 4.0e-3, 10e-6)
     ones = np.ones_like(time)
     write_table(tmp_path / "step.txt", {"time": time, "vdd_v": 0.76 * ones, "outp": 0.38 * ones, "outn": 0.38 * ones,
-                                        "icore_p": 2.5e-6 * ones, "icore_n": 2.5e-6 * ones, "step_time": 3e-3 * ones})
+                                        "icore_p": 2.5e-6 * ones, "icore_n": 2.5e-6 * ones, "settle_from": 3e-3 * ones})
     code, _, error = run("supply_step", tmp_path, capsys)
     assert code == 1 and "before 2 ms after the step" in error
