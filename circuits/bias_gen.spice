@@ -1,5 +1,4 @@
-.subckt bias_gen IBIAS VBN VBP IEA1 IEA2 IPR VDD VDDH VSS
-* VDDH has no device here, the sinks draw their current from the error amplifiers
+.subckt bias_gen IBIAS VBN VBP IEA1 IEA2 IPR VREF SENSE DRAIN VDD VDDH VSS
 
 * input stack
 * the upper diode sets the cascode gate at IBIAS, so every cascoded copy
@@ -62,14 +61,28 @@ xprep1 VBP VBP VDD VDD sg13_lv_pmos w=6u l=1u   ; one finger within 1 % of the c
 xprep2 VBP VBP VDD VDD sg13_lv_pmos w=6u l=1u
 xprep3 VBP VBP VDD VDD sg13_lv_pmos w=6u l=1u
 xprep4 VBP VBP VDD VDD sg13_lv_pmos w=6u l=1u
-xpcopy1 VBN VBP VDD VDD sg13_lv_pmos w=6u l=1u   ; matched to xprep
-xpcopy2 VBN VBP VDD VDD sg13_lv_pmos w=6u l=1u
-xpcopy3 VBN VBP VDD VDD sg13_lv_pmos w=6u l=1u
-xpcopy4 VBN VBP VDD VDD sg13_lv_pmos w=6u l=1u
-xnrep1 VBN VBN VSS VSS sg13_lv_nmos w=3u l=1u   ; one 3 um finger of the core
-xnrep2 VBN VBN VSS VSS sg13_lv_nmos w=3u l=1u
-xnrep3 VBN VBN VSS VSS sg13_lv_nmos w=3u l=1u
-xnrep4 VBN VBN VSS VSS sg13_lv_nmos w=3u l=1u
+xpcopy1 DRAIN VBP VDD VDD sg13_lv_pmos w=6u l=1u   ; matched to xprep
+xpcopy2 DRAIN VBP VDD VDD sg13_lv_pmos w=6u l=1u
+xpcopy3 DRAIN VBP VDD VDD sg13_lv_pmos w=6u l=1u
+xpcopy4 DRAIN VBP VDD VDD sg13_lv_pmos w=6u l=1u
+xnrep1 DRAIN VBN VSS VSS sg13_lv_nmos w=3u l=1u   ; one 3 um finger of the core
+xnrep2 DRAIN VBN VSS VSS sg13_lv_nmos w=3u l=1u
+xnrep3 DRAIN VBN VSS VSS sg13_lv_nmos w=3u l=1u
+xnrep4 DRAIN VBN VSS VSS sg13_lv_nmos w=3u l=1u
+
+* replica drain servo
+* The nmos replica must run at the core's vds, because at l = 1 um dibl moves a diode
+* replica 15 to 30 % away from the core over the corners. The servo holds DRAIN at vref
+* and drives VBN. SENSE is DRAIN, joined at the top level and kept apart for the loop probe.
+* It runs from vddh, where a pmos pair at 0.4 V has headroom at every corner.
+xsvdiode svbias svbias VDDH VDDH sg13_lv_pmos w=1u l=10u   ; 25 na from sink 4
+xsvtail svtail svbias VDDH VDDH sg13_lv_pmos w=1u l=10u
+xsvin svmirror SENSE svtail svtail sg13_lv_pmos w=2u l=2u
+xsvref VBN VREF svtail svtail sg13_lv_pmos w=2u l=2u
+xsvload1 svmirror svmirror VSS VSS sg13_lv_nmos w=1u l=4u
+xsvload2 VBN svmirror VSS VSS sg13_lv_nmos w=1u l=4u
+* 2 pf on vbn sets the servo's dominant pole below the drain pole
+xsvcap VBN VSS cap_cmim w=36.5u l=36.5u
 
 * error amplifier and level shifter sinks
 xsink1 drain1 gate VSS VSS sg13_lv_nmos w=2u l=8u
@@ -78,5 +91,7 @@ xsink2 drain2 gate VSS VSS sg13_lv_nmos w=2u l=8u
 xcasc2 IEA2 IBIAS drain2 VSS sg13_lv_nmos w=1u l=4u
 xsink3 drain3 gate VSS VSS sg13_lv_nmos w=2u l=8u
 xcasc3 IPR IBIAS drain3 VSS sg13_lv_nmos w=1u l=4u
+xsink4 drain4 gate VSS VSS sg13_lv_nmos w=2u l=8u
+xcasc4 svbias IBIAS drain4 VSS sg13_lv_nmos w=1u l=4u
 
 .ends bias_gen

@@ -2,22 +2,49 @@
 
 .subckt inv_amp in out fb nw vbn vbp vprn vprp rst rstb vdd vss
 
-* core, 3 um nmos fingers as in its replica
-* Eight replica units carry 2 ua, not 2.5 ua, because the core runs at vds = vdd/2 and the
-* diode replica near 0.2 v, which at l = 1 um is worth about 25 % more current.
-xmn out gate_n vss vss sg13_lv_nmos w=24u l=1u ng=8
+* core, ten nmos fingers on four replica units
+* The replica drain is held at vref, so the count alone sets 2.5 uA.
+xmn out gate_n vss vss sg13_lv_nmos w=30u l=1u ng=10
 xmp out gate_p vdd nw sg13_lv_pmos w=40u l=1u ng=8
 
-* input halves, 2.5 pf each
-xcinn in gate_n cap_cmim w=40.8u l=40.8u
-xcinp in gate_p cap_cmim w=40.8u l=40.8u
+* capacitors, one 192 fF unit throughout
+* Every capacitor is drawn from one unit, so Cf_n equals Cf_p and Cin is a whole count.
+* Thirteen units against one, with the core's Cgd beside Cf, give a closed-loop ratio near 9.5.
+* The top plate is the gate side, because the bottom plate carries most of the parasitics.
+* input half, gate_n
+xcinn1 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn2 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn3 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn4 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn5 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn6 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn7 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn8 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn9 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn10 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn11 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn12 gate_n in cap_cmim w=11.2u l=11.2u
+xcinn13 gate_n in cap_cmim w=11.2u l=11.2u
 
-* feedback, cin/12.5 less the core cgd (9.9 ff nmos, 15.6 ff pmos)
+* input half, gate_p
+xcinp1 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp2 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp3 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp4 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp5 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp6 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp7 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp8 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp9 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp10 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp11 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp12 gate_p in cap_cmim w=11.2u l=11.2u
+xcinp13 gate_p in cap_cmim w=11.2u l=11.2u
+
+* feedback
 * fb is joined to out at the top level and kept apart for the loop probe
-* The core's open-loop gain is only about 50 (nmos gds at l = 1 um), so a drawn ratio of
-* 12.5 is needed for a closed-loop gain near 9.5.
-xcfn fb gate_n cap_cmim w=11.2u l=11.2u
-xcfp fb gate_p cap_cmim w=11.04u l=11.04u
+xcfn gate_n fb cap_cmim w=11.2u l=11.2u
+xcfp gate_p fb cap_cmim w=11.2u l=11.2u
 
 * gate bias, both near 0.09 gohm: gate_p because of the pmos gate current, gate_n to
 * follow a supply step

@@ -7,12 +7,12 @@
 .include circuits/vref_div.spice
 .include circuits/por.spice
 
-* FBP/FBN are the feedback capacitors' side of each output,
-* NWEP/NWEN the error amplifiers' side of each well
-.subckt preamp_open INP INN OUTP OUTN FBP FBN NWP NWN NWEP NWEN VDD VDDH VSS IBIAS VPR
+* FBP/FBN are the feedback capacitors' side of each output, NWEP/NWEN the error
+* amplifiers' side of each well, SENSE the servo's side of the replica drain
+.subckt preamp_open INP INN OUTP OUTN FBP FBN NWP NWN NWEP NWEN DRAIN SENSE VDD VDDH VSS IBIAS VPR
 
 * shared bias
-xbias IBIAS VBN VBP IEA1 IEA2 IPR VDD VDDH VSS bias_gen
+xbias IBIAS VBN VBP IEA1 IEA2 IPR VREF SENSE DRAIN VDD VDDH VSS bias_gen
 xprbias VBN VBP VREF VPRN VPRP VPRI IPR VDD VSS pr_bias
 xref VREF VDD VSS vref_div
 xpor RST RSTB VDD VDDH VSS por
