@@ -33,15 +33,4 @@ xprin_n INN VREF VPRI pseudo_res_in
 xrstin_p INP RST VREF VSS sg13_lv_nmos w=0.15u l=1u
 xrstin_n INN RST VREF VSS sg13_lv_nmos w=0.15u l=1u
 
-* wire loads until the layout is extracted
-xwire_inp INP VSS cparasitic c=30f
-xwire_inn INN VSS cparasitic c=30f
-xwire_outp OUTP VSS cparasitic c=20f
-xwire_outn OUTN VSS cparasitic c=20f
-xwire_nwp NWP VSS cparasitic c=15f
-xwire_nwn NWN VSS cparasitic c=15f
-xwire_vref VREF VSS cparasitic c=40f
-xwire_vbn VBN VSS cparasitic c=40f
-xwire_vbp VBP VDD cparasitic c=40f
-
 .ends preamp_open
