@@ -16,8 +16,10 @@ save v(outp) v(outn)
 tran 20n 200u 0 20n
 linearize
 let vout = v(outp) - v(outn)
+let outp = v(outp)
+let outn = v(outn)
 let window_start = vout * 0 + 100u
 let window_stop = vout * 0 + 200u
-wrdata ripple.txt vout window_start window_stop
+wrdata ripple.txt vout outp outn window_start window_stop
 .endc
 .end

@@ -15,10 +15,10 @@ xdut inp inn outp outn vdd vddh 0 ibias vpr preamp
 .control
 set wr_vecnames
 set wr_singlescale
+set altshow
 save v(vdd) v(outp) v(outn) v(xdut.xopen.vbn) v(xdut.xopen.vbp) v(xdut.xopen.rst)
-save v(xdut.xopen.xamp_p.gate_n) v(xdut.xopen.xamp_p.gate_p) v(xdut.xopen.xamp_n.gate_n) v(xdut.xopen.xamp_n.gate_p)
+save v(xdut.xopen.gnp) v(xdut.xopen.gpp) v(xdut.xopen.gnn) v(xdut.xopen.gpn) v(xdut.drain) v(xdut.xopen.vref)
 save v(xdut.nwp) v(xdut.nwn)
-save @n.xdut.xopen.xamp_p.xmn.nsg13_lv_nmos[ids] @n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos[ids]
 tran 10u $&stop_time 0 2u uic
 linearize
 let vdd_v = v(vdd)
@@ -26,16 +26,18 @@ let outp = v(outp)
 let outn = v(outn)
 let vbn = v(xdut.xopen.vbn)
 let vbp = v(xdut.xopen.vbp)
-let gn_p = v(xdut.xopen.xamp_p.gate_n)
-let gp_p = v(xdut.xopen.xamp_p.gate_p)
-let gn_n = v(xdut.xopen.xamp_n.gate_n)
-let gp_n = v(xdut.xopen.xamp_n.gate_p)
+let gn_p = v(xdut.xopen.gnp)
+let gp_p = v(xdut.xopen.gpp)
+let gn_n = v(xdut.xopen.gnn)
+let gp_n = v(xdut.xopen.gpn)
 let nw_p = v(xdut.nwp)
 let nw_n = v(xdut.nwn)
-let icore_p = @n.xdut.xopen.xamp_p.xmn.nsg13_lv_nmos[ids]
-let icore_n = @n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos[ids]
+let servo = v(xdut.drain) - v(xdut.xopen.vref)
 let rst = v(xdut.xopen.rst)
 let settle_from = vdd_v * 0 + last_ramp
-wrdata startup.txt vdd_v outp outn vbn vbp gn_p gp_p gn_n gp_n nw_p nw_n icore_p icore_n rst settle_from
+wrdata startup.txt vdd_v outp outn vbn vbp gn_p gp_p gn_n gp_n nw_p nw_n servo rst settle_from
+* device currents at the end of the run
+show n : ids > devices.txt
+listing expand > listing.txt
 .endc
 .end

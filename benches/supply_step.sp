@@ -14,16 +14,17 @@ xdut inp inn outp outn vdd vddh 0 ibias vpr preamp
 .control
 set wr_vecnames
 set wr_singlescale
+set altshow
 save v(vdd) v(outp) v(outn)
-save @n.xdut.xopen.xamp_p.xmn.nsg13_lv_nmos[ids] @n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos[ids]
 tran 10u 5.01m 0 2u uic
 linearize
 let vdd_v = v(vdd)
 let outp = v(outp)
 let outn = v(outn)
-let icore_p = @n.xdut.xopen.xamp_p.xmn.nsg13_lv_nmos[ids]
-let icore_n = @n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos[ids]
 let settle_from = vdd_v * 0 + step_at
-wrdata step.txt vdd_v outp outn icore_p icore_n settle_from
+wrdata step.txt vdd_v outp outn settle_from
+* device currents at the end of the run
+show n : ids > devices.txt
+listing expand > listing.txt
 .endc
 .end

@@ -1,6 +1,6 @@
 * capacitive-feedback inverter amplifier, one channel
 
-.subckt inv_amp in out fb nw vbn vbp vprn vprp rst rstb vdd vss
+.subckt inv_amp in out fb nw gate_n gate_p vbn vbp vprn vprp rst rstb vdd vss
 
 * core, ten nmos fingers on four replica units
 * The replica drain is held at vref, so the count alone sets 2.5 uA.

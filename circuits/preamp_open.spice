@@ -17,9 +17,9 @@ xprbias VBN VBP VREF VPRN VPRP VPRI IPR VDD VSS pr_bias
 xref VREF VDD VSS vref_div
 xpor RST RSTB VDD VDDH VSS por
 
-* channels
-xamp_p INP OUTP FBP NWP VBN VBP VPRN VPRP RST RSTB VDD VSS inv_amp
-xamp_n INN OUTN FBN NWN VBN VBP VPRN VPRP RST RSTB VDD VSS inv_amp
+* channels, gate nets named here so that benches probe them on the extracted netlist too
+xamp_p INP OUTP FBP NWP GNP GPP VBN VBP VPRN VPRP RST RSTB VDD VSS inv_amp
+xamp_n INN OUTN FBN NWN GNN GPN VBN VBP VPRN VPRP RST RSTB VDD VSS inv_amp
 
 * bulk loops, 5 pf integrators returned to vdd so each well follows the rail
 xea_p OUTP VREF NWEP IEA1 VDDH VSS error_amp

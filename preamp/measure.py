@@ -1,6 +1,7 @@
 """Figures computed from the tables that the benches write with wrdata."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -156,6 +157,63 @@ def mean_power(time, volts, amps, start, stop):
     return float(np.trapezoid(power, grid) / (stop - start))
 
 
+LISTING_DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
+
+
+def device_currents(path):
+    """Drain current of every MOS device, from ngspice's 'show n : ids' with altshow set.
+
+    The OSDI resistors print there too, with no current, and are passed over by their model.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such device list")
+    currents, name, model = {}, None, ""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 1 and words[0].endswith(":"):
+            name, model = words[0][:-1].lower(), ""
+        elif len(words) == 3 and words[:2] == ["model", "="]:
+            model = words[2].lower()
+        elif len(words) == 2 and words[0] == "ids" and name is not None and "mos" in model:
+            try:
+                currents[name] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable current of {name}") from None
+            name = None
+    if not currents:
+        raise MeasureError(f"{path}: no device currents")
+    return currents
+
+
+def nmos_between(path, drain, source):
+    """Names of the NMOS devices of an expanded ngspice listing whose channel joins two nodes, either way round."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such listing")
+    found = []
+    for line in path.read_text().splitlines():
+        match = LISTING_DEVICE.match(line)
+        if match and "nmos" in match[6].lower() and {match[2].lower(), match[4].lower()} == {drain, source}:
+            found.append(match[1].lower())
+    return found
+
+
+def channel_current(listing, devices, drain, source="0"):
+    """Total current of the NMOS devices between two nodes, which works on a schematic and on an extraction alike."""
+    names = nmos_between(listing, drain, source)
+    if not names:
+        raise MeasureError(f"{listing}: no nmos device between {drain} and {source}")
+    currents = device_currents(devices)
+    missing = [name for name in names if name not in currents]
+    if missing:
+        raise MeasureError(f"{devices}: no current for {missing[0]}")
+    return sum(abs(currents[name]) for name in names)
+
+
+SERVO_WINDOW = 20e-3
+
+
 def operating_point_faults(point, vdd, vddh, core_target):
     """Reasons why an operating point is not the intended one; empty when it is."""
     faults = []
@@ -170,4 +228,7 @@ def operating_point_faults(point, vdd, vddh, core_target):
         current = point[f"icore_{side}"]
         if abs(current - core_target) > 0.2 * core_target:
             faults.append(f"icore_{side} is {current * 1e6:.2f} uA against {core_target * 1e6:.2f} uA")
+    servo = point["drain"] - point["vref"]
+    if abs(servo) > SERVO_WINDOW:
+        faults.append(f"replica drain is {servo * 1e3:.1f} mV from vref")
     return faults

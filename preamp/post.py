@@ -17,12 +17,20 @@ CENTRE = 200e3
 BAND = (175e3, 225e3)
 CORE_CURRENT = 2.5e-6
 OPERATING_POINT = ["vdd_v", "vddh_v", "vbn", "vbp", "gn_p", "gp_p", "gn_n", "gp_n",
-                   "nw_p", "nw_n", "icore_p", "icore_n"]
+                   "nw_p", "nw_n", "drain", "vref"]
+OUTPUTS = {"p": "outp", "n": "outn"}
+
+
+def core_currents(folder):
+    """Core current of each channel: the nmos devices from its output to ground."""
+    return {f"icore_{side}": measure.channel_current(folder / "listing.txt", folder / "devices.txt", node)
+            for side, node in OUTPUTS.items()}
 
 
 def checked_point(folder):
     point = {name: float(column[0]) for name, column in
              measure.read_table(folder / "op.txt", OPERATING_POINT).items()}
+    point.update(core_currents(folder))
     faults = measure.operating_point_faults(point, point["vdd_v"], point["vddh_v"], CORE_CURRENT)
     if faults:
         raise MeasureError("operating point: " + "; ".join(faults))
@@ -84,27 +92,32 @@ def midrail_offset_mv(end):
 
 def startup(folder):
     names = ["time", "vdd_v", "outp", "outn", "vbn", "vbp", "gn_p", "gp_p", "gn_n", "gp_n",
-             "nw_p", "nw_n", "icore_p", "icore_n", "rst", "settle_from"]
+             "nw_p", "nw_n", "servo", "rst", "settle_from"]
     table = measure.read_table(folder / "startup.txt", names)
     end = settled_end(table, "the later supply ramp")
+    end.update(core_currents(folder))
     mid = end["vdd_v"] / 2
     released = np.nonzero((table["rst"][:-1] >= mid) & (table["rst"][1:] < mid))[0]
+    if not len(released):
+        raise MeasureError("the reset never released")
+    release = released[-1] + 1
     figures = {"offset_mv": midrail_offset_mv(end),
-               "release_us": float(table["time"][released[-1] + 1]) * 1e6 if len(released) else math.nan,
+               "release_us": float(table["time"][release]) * 1e6,
+               "servo_release_mv": abs(float(table["servo"][release])) * 1e3,
                "gate_error_mv": measure.worst((abs(end["gn_p"] - end["vbn"]), abs(end["gp_p"] - end["vbp"]),
                                                abs(end["gn_n"] - end["vbn"]), abs(end["gp_n"] - end["vbp"])),
                                               lowest=False) * 1e3,
                "nw_p_v": end["nw_p"], "nw_n_v": end["nw_n"],
-               "icore_p_ua": end["icore_p"] * 1e6, "icore_n_ua": end["icore_n"] * 1e6}
-    if math.isnan(figures["release_us"]):
-        raise MeasureError("the reset never released")
+               "icore_p_ua": end["icore_p"] * 1e6, "icore_n_ua": end["icore_n"] * 1e6,
+               "servo_mv": end["servo"] * 1e3}
     return figures
 
 
 def supply_step(folder):
     table = measure.read_table(folder / "step.txt",
-                               ["time", "vdd_v", "outp", "outn", "icore_p", "icore_n", "settle_from"])
+                               ["time", "vdd_v", "outp", "outn", "settle_from"])
     end = settled_end(table, "the step")
+    end.update(core_currents(folder))
     errors = [abs(end[f"icore_{side}"] - CORE_CURRENT) / CORE_CURRENT * 100 for side in ("p", "n")]
     return {"current_error_pct": measure.worst(errors, lowest=False), "offset_mv": midrail_offset_mv(end)}
 
@@ -136,6 +149,12 @@ def bulk_loop(folder):
             "pm_common_deg": margins[0][0], "pm_differential_deg": margins[1][0]}
 
 
+def servo_loop(folder):
+    checked_point(folder)
+    (margin, crossover), = loop_margins(folder, "loop.txt", ("servo",))
+    return {"pm_deg": margin, "crossover_mhz": crossover / 1e6}
+
+
 def power(folder):
     checked_point(folder)
     table = measure.read_table(folder / "power.txt", ["time", "vdd_v", "idd", "vddh_v", "iddh"])
@@ -161,13 +180,14 @@ def burst(folder):
 
 def ripple(folder):
     checked_point(folder)
-    table = measure.read_table(folder / "ripple.txt", ["time", "vout", "window_start", "window_stop"])
+    table = measure.read_table(folder / "ripple.txt", ["time", "vout", "outp", "outn", "window_start", "window_stop"])
     start, stop = float(table["window_start"][0]), float(table["window_stop"][0])
-    return {"spur_mv": measure.sine_amplitude(table["time"], table["vout"], CENTRE, start, stop) * 1e3}
+    return {f"spur{suffix}_mv": measure.sine_amplitude(table["time"], table[column], CENTRE, start, stop) * 1e3
+            for suffix, column in (("", "vout"), ("_p", "outp"), ("_n", "outn"))}
 
 
 BENCHES = {function.__name__: function for function in
-           (ac, noise, psrr, startup, supply_step, cap_loop, bulk_loop, power, burst, ripple)}
+           (ac, noise, psrr, startup, supply_step, cap_loop, bulk_loop, servo_loop, power, burst, ripple)}
 
 
 def main(arguments):

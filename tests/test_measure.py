@@ -180,9 +180,58 @@ def test_mean_power():
 
 def nominal_point(**changes):
     point = {"vbn": 0.18, "vbp": 0.5, "gn_p": 0.1805, "gp_p": 0.4995, "gn_n": 0.18, "gp_n": 0.5,
-             "nw_p": 0.7, "nw_n": 0.71, "icore_p": 2.5e-6, "icore_n": 2.4e-6}
+             "nw_p": 0.7, "nw_n": 0.71, "drain": 0.402, "vref": 0.4, "icore_p": 2.5e-6, "icore_n": 2.4e-6}
     point.update(changes)
     return point
+
+
+def write_devices(folder, icore_p=2.5e-6, icore_n=2.4e-6):
+    """An expanded listing and a device list as ngspice writes them, each core in two fingers, one of them
+    extracted with drain and source exchanged, beside devices that must not count."""
+    prefix = "n.xdut.xopen"
+    devices = [(f"{prefix}.x1.nsg13_lv_nmos", "outp", "xdut.xopen.gnp", "0", "sg13g2_lv_nmos_psp", 0.6 * icore_p),
+               (f"{prefix}.x2.nsg13_lv_nmos", "0", "xdut.xopen.gnp", "outp", "sg13g2_lv_nmos_psp", -0.4 * icore_p),
+               (f"{prefix}.x3.nsg13_lv_nmos", "outn", "xdut.xopen.gnn", "0", "sg13g2_lv_nmos_psp", 0.5 * icore_n),
+               (f"{prefix}.x4.nsg13_lv_nmos", "outn", "xdut.xopen.gnn", "0", "sg13g2_lv_nmos_psp", 0.5 * icore_n),
+               (f"{prefix}.x5.nsg13_lv_nmos", "xdut.drain", "xdut.xopen.vbn", "0", "sg13g2_lv_nmos_psp", 1e-6),
+               (f"{prefix}.x6.nsg13_lv_pmos", "outp", "xdut.xopen.gpp", "vdd", "sg13g2_lv_pmos_psp", -icore_p)]
+    listing = ["* expanded deck", "     1 : xdut inp inn outp outn vdd vddh 0 ibias vpr preamp"]
+    shown = []
+    for name, drain, gate, source, model, current in devices:
+        instance = name.split(".")[-2]
+        listing.append(f"   287 : {name} {drain} {gate} {source} 0 xdut.xopen.{instance}:{model} w=3e-06 l=1e-06")
+        shown += [f"{name}:", f"    model              = xdut.xopen.{instance}:{model}", f"        ids           {current:g}"]
+    shown += [f"{prefix}.xpor.xtiming1.nr1:", "    model              = xdut.xopen.xpor.xtiming1:rmod_rhigh",
+              "        ids             ?????????"]
+    (folder / "listing.txt").write_text("\n".join(listing) + "\n")
+    (folder / "devices.txt").write_text("\n".join(shown) + "\n")
+
+
+def test_channel_current_adds_the_fingers_either_way_round(tmp_path):
+    write_devices(tmp_path, icore_p=2.7e-6, icore_n=2.2e-6)
+    listing, devices = tmp_path / "listing.txt", tmp_path / "devices.txt"
+    assert measure.channel_current(listing, devices, "outp") == pytest.approx(2.7e-6, rel=1e-6)
+    assert measure.channel_current(listing, devices, "outn") == pytest.approx(2.2e-6, rel=1e-6)
+    assert measure.channel_current(listing, devices, "xdut.drain") == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_channel_current_refuses_missing_or_garbled_lists(tmp_path):
+    write_devices(tmp_path)
+    listing, devices = tmp_path / "listing.txt", tmp_path / "devices.txt"
+    with pytest.raises(MeasureError, match="no nmos device between vdd and 0"):
+        measure.channel_current(listing, devices, "vdd")
+    with pytest.raises(MeasureError, match="no such listing"):
+        measure.channel_current(tmp_path / "none.txt", devices, "outp")
+    devices.write_text(devices.read_text().replace("ids           1.5e-06", "ids           x"))
+    with pytest.raises(MeasureError, match="unreadable current"):
+        measure.channel_current(listing, devices, "outp")
+    devices.write_text("")
+    with pytest.raises(MeasureError, match="no device currents"):
+        measure.channel_current(listing, devices, "outp")
+    write_devices(tmp_path)
+    devices.write_text(devices.read_text().replace("n.xdut.xopen.x2.nsg13_lv_nmos:", "n.xdut.xopen.x9.nsg13_lv_nmos:"))
+    with pytest.raises(MeasureError, match="no current for n.xdut.xopen.x2"):
+        measure.channel_current(listing, devices, "outp")
 
 
 @pytest.mark.parametrize("changes, found", [
@@ -193,6 +242,8 @@ def nominal_point(**changes):
     ({"nw_p": 1.1}, "nw_p at 1.100 V"),
     ({"icore_p": 1.9e-6}, "icore_p is 1.90 uA"),
     ({"icore_n": 3.1e-6}, "icore_n is 3.10 uA"),
+    ({"drain": 0.425}, "replica drain is 25.0 mV from vref"),
+    ({"drain": 0.375}, "replica drain is -25.0 mV from vref"),
 ])
 def test_operating_point_faults(changes, found):
     faults = measure.operating_point_faults(nominal_point(**changes), 0.8, 1.2, 2.5e-6)

@@ -4,11 +4,12 @@ import numpy as np
 import pytest
 
 from preamp import post
-from test_measure import band_pass, nominal_point, write_table
+from test_measure import band_pass, nominal_point, write_devices, write_table
 
 
 def write_point(folder, **changes):
     point = {"vdd_v": 0.8, "vddh_v": 1.2, **nominal_point(**changes)}
+    write_devices(folder, point.pop("icore_p"), point.pop("icore_n"))
     write_table(folder / "op.txt", {name: [value] for name, value in point.items()})
 
 
@@ -90,8 +91,9 @@ def startup_table(folder, outp=0.405, outn=0.392, release=0.6e-3, stop=2.01e-3, 
         "time": time, "vdd_v": 0.8 * ones, "outp": outp * ones, "outn": outn * ones,
         "vbn": 0.18 * ones, "vbp": 0.5 * ones, "gn_p": 0.181 * ones, "gp_p": 0.5 * ones,
         "gn_n": 0.18 * ones, "gp_n": 0.4985 * ones, "nw_p": 0.7 * ones, "nw_n": 0.7 * ones,
-        "icore_p": 2.5e-6 * ones, "icore_n": 2.5e-6 * ones, "rst": np.where(time < release, 0.8, 0.0),
+        "servo": np.where(time < release, 0.05, -0.003), "rst": np.where(time < release, 0.8, 0.0),
         "settle_from": settle_from * ones})
+    write_devices(folder, 2.5e-6, 2.3e-6)
 
 
 @pytest.mark.parametrize("outp, outn, worst", [(0.405, 0.392, 8.0), (0.392, 0.405, 8.0), (0.412, 0.399, 12.0)])
@@ -102,6 +104,8 @@ def test_startup_offset_is_the_worse_side(tmp_path, capsys, outp, outn, worst):
     assert figures["offset_mv"] == pytest.approx(worst, abs=1e-6)
     assert figures["release_us"] == pytest.approx(600, abs=10)
     assert figures["gate_error_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["servo_release_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["icore_n_ua"] == pytest.approx(2.3, abs=1e-6)
 
 
 def test_startup_refuses_a_short_run_and_a_held_reset(tmp_path, capsys):
@@ -170,8 +174,8 @@ def test_supply_step_reports_the_worse_core(tmp_path, capsys, currents, worst):
     time = np.arange(0, 5.01e-3 + 1e-9, 10e-6)
     ones = np.ones_like(time)
     write_table(tmp_path / "step.txt", {"time": time, "vdd_v": 0.76 * ones, "outp": 0.383 * ones, "outn": 0.376 * ones,
-                                        "icore_p": currents[0] * ones, "icore_n": currents[1] * ones,
                                         "settle_from": 3e-3 * ones})
+    write_devices(tmp_path, *currents)
     code, figures, _ = run("supply_step", tmp_path, capsys)
     assert code == 0
     assert figures["current_error_pct"] == pytest.approx(worst, abs=1e-6)
@@ -182,6 +186,35 @@ def test_supply_step_refuses_a_short_run(tmp_path, capsys):
     time = np.arange(0, 4.0e-3, 10e-6)
     ones = np.ones_like(time)
     write_table(tmp_path / "step.txt", {"time": time, "vdd_v": 0.76 * ones, "outp": 0.38 * ones, "outn": 0.38 * ones,
-                                        "icore_p": 2.5e-6 * ones, "icore_n": 2.5e-6 * ones, "settle_from": 3e-3 * ones})
+                                        "settle_from": 3e-3 * ones})
+    write_devices(tmp_path)
     code, _, error = run("supply_step", tmp_path, capsys)
     assert code == 1 and "before 2 ms after the step" in error
+
+
+def test_servo_loop_margin(tmp_path, capsys):
+    write_point(tmp_path)
+    frequency = np.logspace(3, 9, 601)
+    loop = 3e5 / (1j * frequency) / (1 + 1j * frequency / 1e6)
+    write_table(tmp_path / "loop.txt", loop_columns(frequency, {"servo": loop}))
+    code, figures, _ = run("servo_loop", tmp_path, capsys)
+    assert code == 0
+    crossover = figures["crossover_mhz"] * 1e6
+    assert abs(loop[0]) > 1 and crossover == pytest.approx(3e5 / math.sqrt(1 + (crossover / 1e6) ** 2), rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(crossover / 1e6)), abs=0.5)
+
+
+@pytest.mark.parametrize("amplitudes", [(12e-3, 11e-3), (11e-3, 12e-3)])
+def test_ripple_spurs_of_each_output_and_their_difference(tmp_path, capsys, amplitudes):
+    write_point(tmp_path)
+    time = np.linspace(0, 200e-6, 20001)
+    ones = np.ones_like(time)
+    ripple = np.sin(2 * math.pi * 200e3 * time)
+    outp, outn = 0.4 + amplitudes[0] * ripple, 0.4 + amplitudes[1] * ripple
+    write_table(tmp_path / "ripple.txt", {"time": time, "vout": outp - outn, "outp": outp, "outn": outn,
+                                          "window_start": 100e-6 * ones, "window_stop": 200e-6 * ones})
+    code, figures, _ = run("ripple", tmp_path, capsys)
+    assert code == 0
+    assert figures["spur_mv"] == pytest.approx(1.0, rel=0.01)
+    assert figures["spur_p_mv"] == pytest.approx(amplitudes[0] * 1e3, rel=0.01)
+    assert figures["spur_n_mv"] == pytest.approx(amplitudes[1] * 1e3, rel=0.01)
