@@ -3,8 +3,10 @@ PDK_ROOT ?= /opt/pdk
 SPICEINIT := build/spice/.spiceinit
 CORNERS := tt slow_cold fast_hot
 BLOCKS := error_amp bias_gen vref_div por inv_amp
+CROSSINGS := ss_hot ff_hot_low tt_cold_narrow tt_hot_narrow ss_bcs ff_wcs
+AMPLIFIER_BENCHES := ac noise startup bulk_loop servo_loop
 
-.PHONY: all check test signoff sim budget blocks clean
+.PHONY: all check test signoff sim budget blocks crossings crossing-blocks clean
 
 all: check
 
@@ -30,13 +32,39 @@ sim:
 budget:
 	$(PYTHON) -m preamp.budget
 
+# every block bench at every corner named in the argument
+# A run fails on a non-zero exit, an ngspice error or a bench that printed no figure.
+define block_runs
+	@mkdir -p build/blocks
+	@status=0; for block in $(BLOCKS); do for corner in $(1); do \
+	  bench=build/blocks/$$block.$$corner; echo "== $$block $$corner"; \
+	  sed "s/corners.lib tt/corners.lib $$corner/" benches/blocks/$$block.sp > $$bench.sp; \
+	  SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b $$bench.sp > $$bench.log 2>&1 || { echo "ngspice failed, see $$bench.log"; status=1; }; \
+	  grep -E '^[a-z_0-9]+ *= *[-+0-9.e]+' $$bench.log || status=1; \
+	  if grep -E '^Error|operating point failed|[Tt]imestep too small' $$bench.log; then status=1; fi; \
+	done; done; exit $$status
+endef
+
 # block benches at the three corners, outside CI
 blocks: $(SPICEINIT)
-	mkdir -p build/blocks
-	for block in $(BLOCKS); do for corner in $(CORNERS); do \
-	  sed "s/corners.lib tt/corners.lib $$corner/" benches/blocks/$$block.sp > build/blocks/$$block.$$corner.sp; \
-	  SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b build/blocks/$$block.$$corner.sp > build/blocks/$$block.$$corner.log 2>&1; \
-	  echo "== $$block $$corner"; grep -E '^[a-z_0-9]+ *= *[-+0-9.e]+' build/blocks/$$block.$$corner.log; done; done
+	$(call block_runs,$(CORNERS))
+
+# block benches and the whole amplifier at the crossings, outside CI
+# The amplifier runs go last, two at a time, and both parts run even when one fails.
+crossings: $(SPICEINIT)
+	@mkdir -p build/crossings
+	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory crossing-blocks > build/crossings/blocks.log 2>&1 || status=1; \
+	cat build/crossings/blocks.log; middle=$$(date +%s); \
+	echo "block benches: $$((middle - start)) s"; \
+	signoff sim benches/crossings.toml $(AMPLIFIER_BENCHES) -j 2 --out build/signoff/crossings \
+	  > build/crossings/amplifier.log 2>&1 || status=1; \
+	cat build/crossings/amplifier.log; \
+	echo "amplifier benches: $$(($$(date +%s) - middle)) s"; \
+	exit $$status
+
+crossing-blocks: $(SPICEINIT)
+	$(call block_runs,$(CROSSINGS))
 
 clean:
 	rm -rf build

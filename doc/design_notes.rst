@@ -192,3 +192,148 @@ Timestep too small at the reset release
    and no run has failed since (signoff run of this revision). The IBIAS
    capacitor was kept, because the cascode gate line is otherwise only the
    100 nA diode stack.
+
+Crossings
+---------
+
+The locked corners pair slow devices with cold and fast devices with hot, each
+with its own supplies and passives. ``make crossings`` runs, once and outside
+CI, the other combinations that the specification's ranges allow. The whole
+amplifier runs its ac, noise, startup, bulk_loop and servo_loop benches through
+signoff with ``benches/crossings.toml``, whose rows carry the limits of
+``signoff/preamp.limits.toml`` and, for the two servo rows, of
+``signoff/preamp.toml``. Every block bench runs from the crossing sections of
+``benches/blocks/corners.lib``. The target exits non-zero when a run fails,
+prints no figure or misses a row.
+
+==============  =======  ======  ======  ===========  ========
+Crossing        Devices  VDD     VDDH    Temperature  Passives
+==============  =======  ======  ======  ===========  ========
+ss_hot          ss       0.76 V  1.08 V  70 C         wcs
+ff_hot_low      ff       0.76 V  1.32 V  70 C         bcs
+tt_cold_narrow  tt       0.84 V  1.08 V  0 C          typical
+tt_hot_narrow   tt       0.84 V  1.08 V  70 C         typical
+ss_bcs          ss       0.76 V  1.08 V  0 C          bcs
+ff_wcs          ff       0.84 V  1.32 V  70 C         wcs
+==============  =======  ======  ======  ===========  ========
+
+The passive corner applies to rhigh and cap_cmim together. Every figure below
+is from the schematic with nominal devices. The startup bench takes one
+nominal run at each crossing and no mismatch samples, so its offset here does
+not stand in for the 10-sample startup_offset row. The psrr, cap_loop, power,
+burst, ripple and supply_step benches were not run at the crossings. The
+inv_amp block bench takes its biases from bias_gen, servo included. Limits are shown for the rows that signoff
+judged. The measure lines that only repeat a figure of the table in other
+units are left out (vos, gm_ea, gm_mid, gain_mid, gain_low, gain_high, f_int,
+phase_int and phase_100k of error_amp, t_fall, t_fall2 and i_vdd_avg of por,
+gain_200k and f_upper of inv_amp), and so is t_up of por, the time at which
+VDD passes 0.5 V.
+
+==========  ==========================  =======  ============  =========  ==========  ==============  =============  =========  =========
+Bench       Figure                      Unit     Limit         ss_hot     ff_hot_low  tt_cold_narrow  tt_hot_narrow  ss_bcs     ff_wcs
+==========  ==========================  =======  ============  =========  ==========  ==============  =============  =========  =========
+ac          ``gain_db``                 dB       18.0 to 21.0  19.24      19.32       19.72           19.39          19.54      19.49
+ac          ``f_upper_khz``             kHz      min 350       713        731.9       849.7           712.8          869.6      711.2
+ac          ``f_lower_hz``              Hz                     5201       6619        7040            5949           7678       5391
+noise       ``vn_in_uv``                uV       max 6.0       4.794      4.966       3.947           4.812          4.037      4.796
+noise       ``vn_200k_nv``              nV/rtHz                21.4       22.16       17.61           21.48          18.01      21.41
+startup     ``offset_mv``               mV       max 15        0.8909     1.73        1.611           1.128          0.6533     2.621
+startup     ``release_us``              us                     700        420         610             580            380        880
+startup     ``servo_release_mv``        mV       max 20        5.68       4.553       5.036           6.089          4.841      4.666
+startup     ``gate_error_mv``           mV                     0.3115     1.167       0.5767          0.6434         0.2906     1.035
+startup     ``nw_p_v``                  V                      0.6741     0.6722      0.7633          0.7535         0.684      0.7527
+startup     ``nw_n_v``                  V                      0.6741     0.6722      0.7633          0.7535         0.684      0.7527
+startup     ``icore_p_ua``              uA                     2.519      2.574       2.523           2.545          2.501      2.59
+startup     ``icore_n_ua``              uA                     2.519      2.574       2.523           2.545          2.501      2.59
+startup     ``servo_mv``                mV                     -6.107     -4.582      -5.039          -6.103         -4.845     -4.698
+bulk_loop   ``pm_deg``                  deg      min 50        62.25      57.76       63.79           63.06          66.44      53.31
+bulk_loop   ``crossover_khz``           kHz      max 17.5      5.456      7.301       7.398           6.268          8.043      5.981
+bulk_loop   ``pm_common_deg``           deg                    62.25      57.76       63.79           63.06          66.44      53.31
+bulk_loop   ``pm_differential_deg``     deg                    84.69      81.42       84.15           84.2           84.11      81.61
+servo_loop  ``pm_deg``                  deg      min 50        76.81      73.79       70.07           74.13          70.67      75.09
+servo_loop  ``crossover_mhz``           MHz                    0.5075     0.641       0.8393          0.5926         0.8544     0.5685
+error_amp   ``ea_current_na``           nA                     51.95      56.32       51.54           53.04          51.43      56.32
+error_amp   ``input_offset_mv``         mV                     -0.0493    -0.2438     4.805e-3        -0.02097       -0.01263   -0.1886
+error_amp   ``gm_ea_us``                uS                     0.1658     0.1663      0.2127          0.1659         0.2129     0.1663
+error_amp   ``nw_min_v``                V                      0          0           0               0              0          0
+error_amp   ``nw_max_v``                V                      1.08       1.32        1.08            1.08           1.08       1.32
+error_amp   ``hiz_min_v``               V                      0.296      0.242       0.302           0.27           0.326      0.246
+error_amp   ``hiz_max_v``               V                      0.898      1.134       0.926           0.894          0.928      1.132
+error_amp   ``dc_gain_db``              dB                     64.27      62.97       68.45           64.7           67.38      63.54
+error_amp   ``gain_low_db``             dB                     62.72      61.02       67.09           63.64          65.81      61.89
+error_amp   ``gain_high_db``            dB                     43.7       40.97       57.54           43             57.31      40.98
+error_amp   ``f_int_khz``               kHz                    4.78       5.821       6.728           5.245          7.453      4.794
+error_amp   ``phase_int_deg``           deg                    -91.14     -91.3       -91.48          -91.23         -91.62     -91.06
+error_amp   ``phase_100k_deg``          deg                    -112.3     -110.9      -110.4          -111.8         -110.2     -110.9
+bias_gen    ``drain_v``                 V                      0.3814     0.3833      0.4209          0.4215         0.3811     0.4233
+bias_gen    ``drain_err_mv``            mV                     1.416      3.342       0.9231          1.533          1.086      3.262
+bias_gen    ``vbn_v``                   V                      0.1968     0.1075      0.2137          0.149          0.261      0.1063
+bias_gen    ``vbp_v``                   V                      0.4247     0.52        0.4969          0.5516         0.3707     0.5999
+bias_gen    ``i_nrep_na``               nA                     1004       1027        1007            1015           997.3      1032
+bias_gen    ``i_prep_na``               nA                     1001       1017        1001            1006           998.1      1020
+bias_gen    ``i_pcopy_na``              nA                     1004       1027        1007            1015           997.3      1032
+bias_gen    ``i_iea1_na``               nA                     25.1       25.49       25.07           25.18          25.04      25.49
+bias_gen    ``i_iea2_na``               nA                     25.1       25.49       25.07           25.18          25.04      25.49
+bias_gen    ``i_ipr_na``                nA                     25.1       25.49       25.07           25.18          25.04      25.49
+bias_gen    ``i_vdd_ua``                uA                     2.105      2.144       2.108           2.121          2.095      2.152
+bias_gen    ``i_vddh_na``               nA                     50.26      51.71       50.15           50.5           50.05      51.7
+bias_gen    ``i_iea1_high_na``          nA                     25.16      25.77       25.12           25.25          25.1       25.77
+vref_div    ``vref_v``                  V                      0.38       0.38        0.42            0.42           0.38       0.42
+vref_div    ``vref_err_mv``             mV                     -2.287e-4  -2.285e-4   -2.792e-4       -2.792e-4      -2.285e-4  -2.793e-4
+vref_div    ``i_div_ua``                uA                     0.2089     0.3478      0.2455          0.2885         0.296      0.2309
+por         ``rst_margin``              V                      0.2506     0.256       0.248           0.276          0.2475     0.2714
+por         ``rst_margin2``             V                      0.2506     0.256       0.248           0.276          0.2475     0.2714
+por         ``t_release_us``            us                     689.8      404.6       597.8           568.4          366.9      862.6
+por         ``rst_high_during_ramp``    flag                   1          1           1               1              1          1
+por         ``i_static_na``             nA                     0.6699     0.6923      0.5182          0.4791         0.1316     1.837
+por         ``t_release_vddh_late_us``  us                     723.7      424.3       630.9           596.3          389.9      897.6
+por         ``rst_high_vddh_late``      flag                   1          1           1               1              1          1
+inv_amp     ``nw_bal_v``                V                      0.6738     0.6731      0.7635          0.7543         0.6832     0.754
+inv_amp     ``nw_lo``                   V                      0.46       0.46        0.54            0.54           0.46       0.54
+inv_amp     ``nw_hi``                   V                      0.93       1.17        0.93            0.93           0.93       1.17
+inv_amp     ``i_core_ua``               uA                     2.5        2.505       2.499           2.501          2.499      2.507
+inv_amp     ``out_err_mv``              mV                     -0.08251   -9.760e-3   -9.622e-3       -0.06042       -0.0613    -0.02885
+inv_amp     ``gate_n_err_mv``           mV                     -0.01664   0.0381      -0.03154        -2.589e-3      -0.01878   0.07499
+inv_amp     ``gate_p_err_mv``           mV                     0.3244     1.18        0.5777          0.6523         0.2658     1.064
+inv_amp     ``r_prn_gohm``              Gohm                   0.0983     0.04406     0.08092         0.08425        0.08316    0.04394
+inv_amp     ``r_prp_gohm``              Gohm                   0.1018     0.08115     0.0843          0.09904        0.08478    0.08497
+inv_amp     ``r_prin_gohm``             Gohm                   4.205      1.422       1.672           2.57           3.096      1.454
+inv_amp     ``gain_db``                 dB                     19.13      19.17       19.57           19.26          19.37      19.37
+inv_amp     ``f_upper_khz``             kHz                    800        812.7       941.9           796.9          972.7      782.9
+inv_amp     ``vn_in_uv``                uV                     3.335      3.454       2.729           3.35           2.778      3.356
+==========  ==========================  =======  ============  =========  ==========  ==============  =============  =========  =========
+
+No run failed, and every row was met at every crossing. The closest cases are
+these:
+
+Bulk loop at ff_wcs
+   The common-mode margin is 53.3 degrees, 3.3 degrees above the row. With ff
+   devices at 70 C, wcs passives give 4.5 degrees less than bcs passives
+   (57.8 degrees at ff_hot_low), while VDD moves it by less than 0.1 degree
+   (bulk_loop at both crossings with VDD at 0.76 and 0.84 V). The larger
+   cap_cmim lowers the crossover from 7.3 to 6.0 kHz. The likely cause of the
+   lost margin is that the crossover then lies nearer the corner of the gate
+   pseudo-resistors, which no separate run has checked.
+
+Gate error at ff_hot_low
+   gate_p sits 1.18 mV from VBP in the inv_amp block bench and the gates are
+   within 1.17 mV of their replicas at the end of the startup run, against the
+   2 mV of the operating-point check. This is consistent with the PMOS gate
+   current at ff and 70 C through the 0.081 Gohm pseudo-resistor on gate_p.
+   The one on gate_n falls to 0.044 Gohm there, still above the 20 Mohm noise
+   bound.
+
+Reset release
+   The release spans 367 us (ss_bcs) to 863 us (ff_wcs), and 898 us with VDDH
+   5 ms late, inside the 0.3 to 1 ms window. The passive corner sets the
+   spread, because the delay is the product of an rhigh string and a cap_cmim.
+
+Wells at VDD 0.84 V with VDDH 1.08 V
+   The wells settle at 0.763 V (0 C) and 0.753 V (70 C), while the error
+   amplifier keeps its high output impedance up to 0.926 and 0.894 V. At
+   least 0.14 V of well range is left above the operating point.
+
+The run took 2 min 13 s on the shared machine: 27 s for the 30 block runs, one
+at a time, and 107 s for the 30 amplifier runs, two at a time. The ac, noise
+and startup runs took 3 to 7 s each, servo_loop 6 to 8 s and bulk_loop 9 to
+13 s.

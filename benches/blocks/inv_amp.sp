@@ -2,18 +2,16 @@ inv_amp block bench: well balance, gain, bandwidth, pseudo-resistors and noise
 .lib benches/blocks/corners.lib tt
 .include circuits/pseudo_res.spice
 .include circuits/inv_amp.spice
+.include circuits/bias_gen.spice
 
-* supplies and bench biases
+* supplies, and the biases from the design's own bias_gen
 vdd vdd 0 {vdd}
 vnw nw 0 {vdd-0.1}
-ibn 0 vbn 250n
-xrepn vbn vbn 0 0 sg13_lv_nmos w=3u l=1u
-ibp vbp 0 250n
-xrepp vbp vbp vdd vdd sg13_lv_pmos w=6u l=1u
-ipr ipr 0 25n
-xbias vbn vbp ref vprn vprp vpri ipr vdd 0 pr_bias
-vref ref 0 {vdd/2}
 vvddh vddh 0 {vddh}
+vref ref 0 {vdd/2}
+ibias vdd ibias 100n
+xbias ibias vbn vbp vddh vddh ipr ref drain drain vdd vddh 0 bias_gen
+xprbias vbn vbp ref vprn vprp vpri ipr vdd 0 pr_bias
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 
@@ -22,7 +20,7 @@ vin src 0 dc 0 ac 1
 csrc src in 1n
 cpad in 0 1p
 xprin in ref vpri pseudo_res_in
-xamp in out out nw vbn vbp vprn vprp rst rstb vdd 0 inv_amp
+xamp in out out nw gate_n gate_p vbn vbp vprn vprp rst rstb vdd 0 inv_amp
 cload out 0 2p
 
 .options pivtol=1e-18 reltol=1e-5
@@ -36,13 +34,13 @@ let nw_lo = v(vdd) - 0.3
 let nw_hi = v(vddh) - 0.15
 let i_core_ua = 1e6*@n.xamp.xmn.nsg13_lv_nmos[ids]
 let out_err_mv = 1e3*(v(out) - v(vdd)/2)
-let gate_n_err_mv = 1e3*(v(xamp.gate_n) - v(vbn))
-let gate_p_err_mv = 1e3*(v(xamp.gate_p) - v(vbp))
+let gate_n_err_mv = 1e3*(v(gate_n) - v(vbn))
+let gate_p_err_mv = 1e3*(v(gate_p) - v(vbp))
 let r_prn_gohm = 1e-9*(1/@n.xamp.xprn.xm1.nsg13_lv_nmos[gds] + 1/@n.xamp.xprn.xm2.nsg13_lv_nmos[gds])
 let r_prp_gohm = 1e-9*(1/@n.xamp.xprp.xm1.nsg13_lv_nmos[gds] + 1/@n.xamp.xprp.xm2.nsg13_lv_nmos[gds])
 let r_prin_gohm = 1e-9*(1/@n.xprin.xm1.nsg13_lv_pmos[gds] + 1/@n.xprin.xm2.nsg13_lv_pmos[gds])
 print nw_lo nw_hi i_core_ua out_err_mv gate_n_err_mv gate_p_err_mv r_prn_gohm r_prp_gohm r_prin_gohm
-print v(vbn) v(vbp) v(xamp.gate_n) v(xamp.gate_p) v(vprn) v(vprp) v(vpri)
+print v(drain) v(vbn) v(vbp) v(gate_n) v(gate_p) v(vprn) v(vprp) v(vpri)
 
 ac dec 50 1k 10meg
 let h = abs(v(out)/v(in))
