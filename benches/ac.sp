@@ -1,5 +1,6 @@
 ac: differential gain and band edges at the input pins
 .include benches/fixture.spice
+.include circuits/preamp.spice
 
 xsupplies vdd vddh ibias vpr supplies
 xfixture inp inn outp outn drive fixture

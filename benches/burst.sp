@@ -1,5 +1,6 @@
 burst: a 1 mV peak burst at 200 kHz at the pins against the ac gain
 .include benches/fixture.spice
+.include circuits/preamp.spice
 .param burst_amplitude=1m burst_start=20u burst_cycles=80
 
 xsupplies vdd vddh ibias vpr supplies

@@ -1,5 +1,6 @@
 noise: input-referred noise from 175 to 225 kHz
 .include benches/fixture.spice
+.include circuits/preamp.spice
 
 xsupplies vdd vddh ibias vpr supplies
 xfixture inp inn outp outn drive fixture

@@ -20,5 +20,5 @@ let drain = v(xdut.drain)
 let vref = v(xdut.xopen.vref)
 wrdata op.txt vdd_v vddh_v vbn vbp gn_p gp_p gn_n gp_n nw_p nw_n drain vref
 show n : ids > devices.txt
-listing expand > listing.txt
+listing > listing.txt
 .endc

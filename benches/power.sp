@@ -1,5 +1,6 @@
 power: mean supply power after settling, from a transient
 .include benches/fixture.spice
+.include circuits/preamp.spice
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}

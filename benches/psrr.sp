@@ -1,5 +1,6 @@
 psrr: input-referred rejection of VDD at 200 kHz
 .include benches/fixture.spice
+.include circuits/preamp.spice
 
 vdd vdd 0 dc {vdd} ac 0
 vddh vddh 0 {vddh}

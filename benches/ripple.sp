@@ -1,5 +1,6 @@
 ripple: differential spur under a 20 mV square ripple at 200 kHz on VDD
 .include benches/fixture.spice
+.include circuits/preamp.spice
 
 vdd vdd 0 dc {vdd} pulse({vdd - 10m} {vdd + 10m} 0 2n 2n 2.498u 5u)
 vddh vddh 0 {vddh}
@@ -13,7 +14,7 @@ xdut inp inn outp outn vdd vddh 0 ibias vpr preamp
 
 .control
 save v(outp) v(outn)
-tran 20n 200u 0 20n
+tran 50n 200u 0 50n
 linearize
 let vout = v(outp) - v(outn)
 let outp = v(outp)

@@ -1,5 +1,6 @@
 startup: outputs 2 ms after a 10 us ramp of every supply and bias, the later supply last
 .include benches/fixture.spice
+.include circuits/preamp.spice
 .param vdd_delay=0 vddh_delay=0
 .csparam last_ramp={max(vdd_delay, vddh_delay)}
 .csparam stop_time={max(vdd_delay, vddh_delay) + 2.01m}
@@ -38,6 +39,6 @@ let settle_from = vdd_v * 0 + last_ramp
 wrdata startup.txt vdd_v outp outn vbn vbp gn_p gp_p gn_n gp_n nw_p nw_n servo rst settle_from
 * device currents at the end of the run
 show n : ids > devices.txt
-listing expand > listing.txt
+listing > listing.txt
 .endc
 .end

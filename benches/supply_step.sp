@@ -1,5 +1,6 @@
 supply_step: VDD falls from 0.84 to 0.76 V after the reset has released
 .include benches/fixture.spice
+.include circuits/preamp.spice
 .param vdd_high=0.84 vdd_low=0.76 step_time=3m
 .csparam step_at={step_time}
 
@@ -25,6 +26,6 @@ let settle_from = vdd_v * 0 + step_at
 wrdata step.txt vdd_v outp outn settle_from
 * device currents at the end of the run
 show n : ids > devices.txt
-listing expand > listing.txt
+listing > listing.txt
 .endc
 .end

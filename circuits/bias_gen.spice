@@ -57,7 +57,7 @@ xcascmirror VBP IBIAS mid VSS sg13_lv_nmos w=40u l=4u ng=40   ; one cascode fing
 * replicas, four units each at 250 na
 * Four units, not one, keep the core-to-replica current spread near 5 % sigma, so that
 * every mismatch sample stays within 20 % of the core target.
-xprep1 VBP VBP VDD VDD sg13_lv_pmos w=6u l=1u   ; one finger within 1 % of the core 5 um fingers
+xprep1 VBP VBP VDD VDD sg13_lv_pmos w=6u l=1u   ; sets vbp only, the well trims the core pmos current
 xprep2 VBP VBP VDD VDD sg13_lv_pmos w=6u l=1u
 xprep3 VBP VBP VDD VDD sg13_lv_pmos w=6u l=1u
 xprep4 VBP VBP VDD VDD sg13_lv_pmos w=6u l=1u
@@ -81,8 +81,9 @@ xsvin svmirror SENSE svtail svtail sg13_lv_pmos w=2u l=2u
 xsvref VBN VREF svtail svtail sg13_lv_pmos w=2u l=2u
 xsvload1 svmirror svmirror VSS VSS sg13_lv_nmos w=1u l=4u
 xsvload2 VBN svmirror VSS VSS sg13_lv_nmos w=1u l=4u
-* 2 pf on vbn sets the servo's dominant pole below the drain pole
-xsvcap VBN VSS cap_cmim w=36.5u l=36.5u
+* 4 pf on vbn sets the servo's dominant pole well below the drain pole, whose wire
+* to the servo input loads it
+xsvcap VBN VSS cap_cmim w=51.6u l=51.6u
 
 * error amplifier and level shifter sinks
 xsink1 drain1 gate VSS VSS sg13_lv_nmos w=2u l=8u

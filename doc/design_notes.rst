@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry gives a failure met while the circuit was designed, its cause and
-the fix. Figures name the run that gave them and are from the schematic.
+the fix. Figures name the run that gave them and say whether they come from
+the schematic or the extracted layout.
 
 Devices
 -------
@@ -31,6 +32,24 @@ Core current spread with mismatch
    15 % high before mismatch, and 4 of 30 psrr samples there are still refused
    with 3.00 to 3.09 uA. A replica whose drain sits at VDD/2 would remove the
    corner term, and is the next step.
+
+Replica drain held at VREF
+   With the diode replica, DIBL put the core 15 % high at fast_hot, and the
+   operating-point check refused 8 of 30 psrr samples there. The NMOS
+   replica's drain is now held at VREF by a servo amplifier on VDDH that
+   drives VBN, and the core has ten fingers on four replica units, 2.5 uA by
+   count. The ac bench gave 2.52, 2.50 and 2.59 uA at tt, slow_cold and
+   fast_hot, and every psrr sample at every corner gave a figure, 48.2 dB at
+   worst (signoff sim of psrr with 30 samples at each corner, schematic). The
+   servo runs from VDDH, because a PMOS pair whose gates sit at 0.38 to 0.42 V
+   has no headroom under a 0.76 V VDD.
+
+Servo margin on the extracted netlist
+   With 2 pF on VBN the servo loop had 72 to 73 degrees of margin on the
+   schematic but 57 to 58 degrees on the extracted netlist, where DRAIN runs
+   from the core row to the servo input in the bias block (signoff sim of
+   servo_loop at the three corners). VBN now carries 4 pF, which gives 68
+   degrees at tt and fast_hot on the extracted netlist.
 
 Pseudo-resistors
 ----------------
@@ -77,6 +96,14 @@ Closed-loop gain short of 20 dB
    capacitance (9.9 fF NMOS, 15.6 fF PMOS, measured at the operating point),
    so the closed-loop ratio is near 9.6 (19.6 to 19.8 dB over the corners in
    the block bench). A longer core (2 um) gave only 0.06 dB.
+
+One capacitor unit
+   The layout draws every capacitor of both channels from one 11.2 um unit,
+   so Cf_n and Cf_p can no longer differ by the core's Cgd, and Cin must be a
+   whole count. Each Cin half is thirteen units and each Cf one unit, in the
+   schematic as in the array. With ten core fingers the gain is 19.54 dB at
+   tt on the schematic and 19.33 dB on the extracted netlist (signoff sim of
+   ac).
 
 Error amplifier
 ---------------
@@ -182,6 +209,16 @@ Operating point at slow_cold
       in their place: the nominal operating point converged, but 20 of 30
       mismatch samples did not, which led to the second cause.
 
+Device currents on the extracted netlist
+   The extraction renumbers the devices, so the probes of the core current
+   (@n...xmn...[ids]) found nothing there, and signoff renames node probes
+   only for an instance in the deck itself, not for nets inside the
+   subcircuits of preamp_open. The gate nets are now named at the level of
+   preamp_open (GNP, GPP, GNN, GPN), and the core current is the sum over the
+   NMOS devices whose channel joins an output to ground, read from ngspice's
+   show and its logical listing. An expanded listing served first, but it
+   wrote 17 MB of model cards in every run.
+
 Timestep too small at the reset release
    With the new reset, one startup or supply-step run in thirty stopped with
    'timestep too small' at the release, each time at a different sample and
@@ -192,6 +229,25 @@ Timestep too small at the reset release
    and no run has failed since (signoff run of this revision). The IBIAS
    capacitor was kept, because the cascode gate line is otherwise only the
    100 nA diode stack.
+
+Layout
+------
+
+Junction area lumped onto a dummy
+   Magic's extraction puts the diffusion area of a net that it cannot place
+   on one device. A dummy tied to VDD inside the NWN well took 172 um2 of VDD
+   junction into NWN, on one channel only. The dummies of the core wells are
+   now tied to their own well, and both wells extract alike.
+
+Two channel nets on one row
+   IEA1 and IEA2 shorted while they shared a row of the wiring channel. Every
+   net now has a row of its own, and the script stops when two nets overlap
+   on a row.
+
+Timing capacitor over the MIM area limit
+   The kit allows at most 5625 um2 of MIM in one device (MIM.g), and the reset
+   timing capacitor is 93 um square. It is drawn as two halves in parallel,
+   which LVS merges into the one device of the schematic.
 
 Crossings
 ---------

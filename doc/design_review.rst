@@ -5,6 +5,9 @@ The plan was reviewed before any circuit work, by reading and hand calculation
 with the kit's model cards. No simulation was part of the review. Each finding
 below is kept with the failing case, its severity, the fix taken into the
 design, and the bench, row or test that covers it. No requirement was eased.
+Findings R1 to R11 concern the first circuit. S1 and S2 were found on it
+later. L1 to L8 come from a second review, of the replica, the layout, the
+model and the packet, made on the circuit as built.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +87,10 @@ design, and the bench, row or test that covers it. No requirement was eased.
      - minor
      - That pairing joins the crossing runs of the startup and bulk_loop
        benches at 0 and 70 C.
-     - Not run yet; listed in signoff/pending.
+     - ``make crossings``, crossings tt_cold_narrow and tt_hot_narrow: the
+       wells settle at 0.763 and 0.753 V, with 0.14 V or more left below the
+       top of the error amplifier's range, and every judged row is met (table
+       in the design notes).
    * - R8
      - At slow_cold the pseudo-resistor conductance of 1e-14 S is near
        ngspice's pivtol, and a failed operating point becomes a transient one.
@@ -132,3 +138,70 @@ design, and the bench, row or test that covers it. No requirement was eased.
        follows VBN in about 0.3 ms, so no reset request is needed.
      - The project's rows supply_step_current and supply_step_offset at every
        corner.
+   * - L1
+     - Holding the replica drain at VDD/2 removes the DIBL that lifted eight
+       core fingers on four replica units to 2.5 uA, so the core runs 16 to
+       20 % low and 4 to 15 of 30 samples leave the operating-point window.
+     - serious
+     - Ten core fingers on four replica units, 2.5 uA by count. Every
+       capacitor is drawn from one unit, and the gain stays near 19.5 dB
+       with the larger core Cgd beside Cf.
+     - Row psrr_vdd with 30 samples at every corner, and row noise_in at
+       fast_hot.
+   * - L2
+     - Only an amplifier holds the replica drain at the core's Vds, and it
+       makes a new loop with a pole near 5 MHz on the drain.
+     - serious
+     - A PMOS-input servo on VDDH compares the drain with VREF and drives
+       VBN, with 2 pF on VBN as its dominant pole. The drain is brought out
+       as DRAIN and SENSE on ``preamp_open``, so the loop can be broken, and
+       a fifth strap in ``preamp`` closes it.
+     - The project's rows pm_servo_loop (servo_loop bench, at every corner)
+       and servo_settled (replica drain within 20 mV of VREF when the reset
+       releases, startup bench). The crossings run both.
+   * - L3
+     - 13 pA of PMOS gate current through 0.3 Gohm leaves gate_p 3.9 mV from
+       VBP at fast_hot, over the 2 mV operating-point check.
+     - minor
+     - The gate pseudo-resistors are held near 0.09 Gohm, inside the
+       0.15 Gohm bound.
+     - The operating-point check of every bench at fast_hot. The startup
+       bench prints the gate-to-replica distance (gate_error_mv), 1.17 mV at
+       the ff_hot_low crossing.
+   * - L4
+     - PSRR is set by the core row and the wiring. Every fF from VDD into one
+       gate node adds 1 fF / 5 pF of ripple at the input.
+     - minor
+     - Cores and replicas of both channels sit in one row, interdigitated,
+       with the buses mirror-symmetric about VDD and VSS.
+     - Row psrr_vdd on the extracted netlist, and ``make coupling``, which
+       prints the extracted coupling from VDD, OUTP and OUTN into each gate
+       node.
+   * - L5
+     - The drawn cell had its loops open and fifteen pins.
+     - minor
+     - The drawn top cell ``preamp`` holds ``preamp_open`` and the five
+       straps, and labels only the nine pins of the port table.
+     - ``signoff/preamp_drawn.toml``: DRC, LVS and gain_200k_drawn on
+       ``preamp``.
+   * - L6
+     - One unit cell cannot draw Cf_n and Cf_p apart, and forces Cin to a
+       whole count.
+     - minor
+     - Thirteen units for each Cin half and one for each Cf, in the
+       schematic as in the array.
+     - LVS, and rows gain_200k and gain_200k_drawn.
+   * - L7
+     - model_gain passes by construction when the model is fitted from the
+       run it is compared with.
+     - minor
+     - The fit reads schematic block runs at the same corner, never the
+       extracted netlist and never the 200 kHz gain.
+     - Not built yet: the model, its fit and the model fault stand in
+       signoff/pending.
+   * - L8
+     - The packet takes about 5 million steps at a 0.5 us noise sample time.
+     - minor
+     - Sigma is e_n / sqrt(2 x sample time) with the hold droop corrected,
+       and the sizing gets a test of its own.
+     - Not built yet: the packet stands in signoff/pending.

@@ -69,6 +69,15 @@ def coupling(text, subcircuit=None):
     return {(source, gate): total[source, gate] for source in SOURCES for gate in GATES}
 
 
+def channel_differences(table):
+    """Coupling of channel P less that of channel N, in size: only the difference between the channels
+    turns supply or output into a differential error."""
+    return {"vdd_gate_n_difference": abs(table["vdd", "gnp"] - table["vdd", "gnn"]),
+            "vdd_gate_p_difference": abs(table["vdd", "gpp"] - table["vdd", "gpn"]),
+            "output_gate_n_difference": abs(table["outp", "gnp"] - table["outn", "gnn"]),
+            "output_gate_p_difference": abs(table["outp", "gpp"] - table["outn", "gpn"])}
+
+
 def main(arguments):
     if not arguments:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
@@ -83,9 +92,8 @@ def main(arguments):
         return 1
     for (source, gate), farads in table.items():
         print(f"{source}_{gate}_ff = {farads * 1e15:.4g}")
-    for source in SOURCES:
-        values = [table[source, gate] for gate in GATES]
-        print(f"{source}_spread_ff = {(max(values) - min(values)) * 1e15:.4g}")
+    for name, farads in channel_differences(table).items():
+        print(f"{name}_ff = {farads * 1e15:.4g}")
     return 0
 
 

@@ -157,9 +157,6 @@ def mean_power(time, volts, amps, start, stop):
     return float(np.trapezoid(power, grid) / (stop - start))
 
 
-LISTING_DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
-
-
 def device_currents(path):
     """Drain current of every MOS device, from ngspice's 'show n : ids' with altshow set.
 
@@ -186,28 +183,68 @@ def device_currents(path):
     return currents
 
 
-def nmos_between(path, drain, source):
-    """Names of the NMOS devices of an expanded ngspice listing whose channel joins two nodes, either way round."""
+def circuit_of(path):
+    """Subcircuits of ngspice's logical listing: {name: (ports, {instance: (nodes, subcircuit)})}, top level under ''."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such listing")
-    found = []
-    for line in path.read_text().splitlines():
-        match = LISTING_DEVICE.match(line)
-        if match and "nmos" in match[6].lower() and {match[2].lower(), match[4].lower()} == {drain, source}:
-            found.append(match[1].lower())
+    lines, ports, current = {"": []}, {"": []}, ""
+    for line in path.read_text().lower().splitlines():
+        words = line.split(":", 1)[1].split() if re.match(r"^\s*\d+\s*:", line) else []
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            current = words[1]
+            names = words[2:words.index("params:")] if "params:" in words else words[2:]
+            ports[current], lines[current] = [word for word in names if "=" not in word], []
+        elif words[0] == ".ends":
+            current = ""
+        elif words[0].startswith("x"):
+            lines[current].append(words)
+    circuit = {}
+    for name, instances in lines.items():
+        placed = {}
+        for words in instances:
+            for count, word in enumerate(words[1:]):
+                if word in ports and len(ports[word]) == count:
+                    placed[words[0]] = (words[1:count + 1], word)
+                    break
+            else:
+                placed[words[0]] = None
+        circuit[name] = (ports[name], placed)
+    return circuit
+
+
+def device_nodes(circuit, device):
+    """Top-level names of the nodes of a device named as in ngspice's show (n.xdut.xopen.x76.nsg13_lv_nmos)."""
+    path = device.lower().split(".")[1:-1]
+    scope, names = "", {}
+    for depth, instance in enumerate(path):
+        placed = circuit[scope][1]
+        if placed.get(instance) is None:
+            raise MeasureError(f"no instance {'.'.join(path[:depth + 1])} of a known subcircuit in the listing")
+        nodes, inner = placed[instance]
+        outer = [names.get(node, node if not depth else ".".join(path[:depth] + [node])) for node in nodes]
+        names, scope = dict(zip(circuit[inner][0], outer)), inner
+    return scope, [names[port] for port in circuit[scope][0]]
+
+
+def nmos_between(listing, devices, drain, source):
+    """Devices of the list that are NMOS subcircuits with their channel between two top-level nodes, either way round."""
+    circuit, found = circuit_of(listing), []
+    for device in devices:
+        kind, nodes = device_nodes(circuit, device)
+        if "nmos" in kind and {nodes[0], nodes[2]} == {drain, source}:
+            found.append(device)
     return found
 
 
 def channel_current(listing, devices, drain, source="0"):
     """Total current of the NMOS devices between two nodes, which works on a schematic and on an extraction alike."""
-    names = nmos_between(listing, drain, source)
+    currents = device_currents(devices)
+    names = nmos_between(listing, currents, drain, source)
     if not names:
         raise MeasureError(f"{listing}: no nmos device between {drain} and {source}")
-    currents = device_currents(devices)
-    missing = [name for name in names if name not in currents]
-    if missing:
-        raise MeasureError(f"{devices}: no current for {missing[0]}")
     return sum(abs(currents[name]) for name in names)
 
 

@@ -30,8 +30,18 @@ def test_printed_figures_and_spread(capsys):
     assert coupling.main([str(CASES / "extracted_coupling.spice")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vdd_gnp_ff"]) == pytest.approx(4.0)
-    assert float(printed["vdd_spread_ff"]) == pytest.approx(3.0)
-    assert float(printed["outn_spread_ff"]) == pytest.approx(0.6)
+    assert float(printed["vdd_gate_n_difference_ff"]) == pytest.approx(3.0)
+    assert float(printed["vdd_gate_p_difference_ff"]) == pytest.approx(1.0)
+    assert float(printed["output_gate_n_difference_ff"]) == pytest.approx(0.2)
+    assert float(printed["output_gate_p_difference_ff"]) == 0.0
+
+
+def test_channel_differences_in_both_orders():
+    table = {(source, gate): 0.0 for source in coupling.SOURCES for gate in coupling.GATES}
+    first = {**table, ("vdd", "gnp"): 5e-15, ("vdd", "gnn"): 2e-15}
+    second = {**table, ("vdd", "gnp"): 2e-15, ("vdd", "gnn"): 5e-15}
+    assert coupling.channel_differences(first)["vdd_gate_n_difference"] == pytest.approx(3e-15)
+    assert coupling.channel_differences(second)["vdd_gate_n_difference"] == pytest.approx(3e-15)
 
 
 @pytest.mark.parametrize("text, message", [

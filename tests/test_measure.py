@@ -186,24 +186,44 @@ def nominal_point(**changes):
 
 
 def write_devices(folder, icore_p=2.5e-6, icore_n=2.4e-6):
-    """An expanded listing and a device list as ngspice writes them, each core in two fingers, one of them
-    extracted with drain and source exchanged, beside devices that must not count."""
-    prefix = "n.xdut.xopen"
-    devices = [(f"{prefix}.x1.nsg13_lv_nmos", "outp", "xdut.xopen.gnp", "0", "sg13g2_lv_nmos_psp", 0.6 * icore_p),
-               (f"{prefix}.x2.nsg13_lv_nmos", "0", "xdut.xopen.gnp", "outp", "sg13g2_lv_nmos_psp", -0.4 * icore_p),
-               (f"{prefix}.x3.nsg13_lv_nmos", "outn", "xdut.xopen.gnn", "0", "sg13g2_lv_nmos_psp", 0.5 * icore_n),
-               (f"{prefix}.x4.nsg13_lv_nmos", "outn", "xdut.xopen.gnn", "0", "sg13g2_lv_nmos_psp", 0.5 * icore_n),
-               (f"{prefix}.x5.nsg13_lv_nmos", "xdut.drain", "xdut.xopen.vbn", "0", "sg13g2_lv_nmos_psp", 1e-6),
-               (f"{prefix}.x6.nsg13_lv_pmos", "outp", "xdut.xopen.gpp", "vdd", "sg13g2_lv_pmos_psp", -icore_p)]
-    listing = ["* expanded deck", "     1 : xdut inp inn outp outn vdd vddh 0 ibias vpr preamp"]
+    """A logical listing and a device list as ngspice writes them: channel p drawn flat in two fingers, one of
+    them with drain and source exchanged as an extraction may give it, channel n a schematic core inside a
+    subcircuit, and devices beside them that must not count."""
+    listing = """* logical listing
+     10 : .subckt sg13_lv_nmos d g s b params: w=0.35u l=0.34u ng=1
+     11 : nsg13_lv_nmos d g s b sg13g2_lv_nmos_psp w={w} l={l}
+     12 : .ends
+     20 : .subckt sg13_lv_pmos d g s b params: w=0.35u l=0.28u ng=1
+     21 : nsg13_lv_pmos d g s b sg13g2_lv_pmos_psp w={w} l={l}
+     22 : .ends
+     30 : .subckt inv_amp in out gate_n vss
+     31 : xmn out gate_n vss vss sg13_lv_nmos 30u 1u 10
+     32 : .ends inv_amp
+     40 : .subckt preamp_open inp inn outp outn drain vdd vss
+     41 : x1 outp gnp vss vss sg13_lv_nmos 3u 1u 1
+     42 : x2 vss gnp outp vss sg13_lv_nmos 3u 1u 1
+     43 : xamp_n inn outn gnn vss inv_amp
+     44 : x5 drain vbn vss vss sg13_lv_nmos 3u 1u 1
+     45 : x6 outp gpp vdd vdd sg13_lv_pmos 5u 1u 1
+     46 : .ends preamp_open
+     50 : .subckt preamp inp inn outp outn vdd vss
+     51 : xopen inp inn outp outn drain vdd vss preamp_open
+     52 : .ends preamp
+     60 : xdut inp inn outp outn vdd 0 preamp
+     61 : vdd vdd 0 0.8
+"""
+    devices = [("n.xdut.xopen.x1.nsg13_lv_nmos", "sg13g2_lv_nmos_psp", 0.6 * icore_p),
+               ("n.xdut.xopen.x2.nsg13_lv_nmos", "sg13g2_lv_nmos_psp", -0.4 * icore_p),
+               ("n.xdut.xopen.xamp_n.xmn.nsg13_lv_nmos", "sg13g2_lv_nmos_psp", icore_n),
+               ("n.xdut.xopen.x5.nsg13_lv_nmos", "sg13g2_lv_nmos_psp", 1e-6),
+               ("n.xdut.xopen.x6.nsg13_lv_pmos", "sg13g2_lv_pmos_psp", -icore_p)]
     shown = []
-    for name, drain, gate, source, model, current in devices:
-        instance = name.split(".")[-2]
-        listing.append(f"   287 : {name} {drain} {gate} {source} 0 xdut.xopen.{instance}:{model} w=3e-06 l=1e-06")
-        shown += [f"{name}:", f"    model              = xdut.xopen.{instance}:{model}", f"        ids           {current:g}"]
-    shown += [f"{prefix}.xpor.xtiming1.nr1:", "    model              = xdut.xopen.xpor.xtiming1:rmod_rhigh",
+    for name, model, current in devices:
+        shown += [f"{name}:", f"    model              = {name[2:].rsplit('.', 1)[0]}:{model}",
+                  f"        ids           {current:g}"]
+    shown += ["n.xdut.xopen.xpor.xtiming1.nr1:", "    model              = xdut.xopen.xpor.xtiming1:rmod_rhigh",
               "        ids             ?????????"]
-    (folder / "listing.txt").write_text("\n".join(listing) + "\n")
+    (folder / "listing.txt").write_text(listing)
     (folder / "devices.txt").write_text("\n".join(shown) + "\n")
 
 
@@ -229,8 +249,8 @@ def test_channel_current_refuses_missing_or_garbled_lists(tmp_path):
     with pytest.raises(MeasureError, match="no device currents"):
         measure.channel_current(listing, devices, "outp")
     write_devices(tmp_path)
-    devices.write_text(devices.read_text().replace("n.xdut.xopen.x2.nsg13_lv_nmos:", "n.xdut.xopen.x9.nsg13_lv_nmos:"))
-    with pytest.raises(MeasureError, match="no current for n.xdut.xopen.x2"):
+    listing.write_text(listing.read_text().replace("x2 vss gnp outp vss sg13_lv_nmos", "x2 vss gnp outp vss sg13_lv_nfet"))
+    with pytest.raises(MeasureError, match="no instance xdut.xopen.x2 of a known subcircuit"):
         measure.channel_current(listing, devices, "outp")
 
 
