@@ -278,8 +278,8 @@ is from the schematic with nominal devices. The startup bench takes one
 nominal run at each crossing and no mismatch samples, so its offset here does
 not stand in for the 10-sample startup_offset row. The psrr, cap_loop, power,
 burst, ripple and supply_step benches were not run at the crossings. The
-inv_amp block bench takes its biases from bias_gen, servo included. Limits are shown for the rows that signoff
-judged. The measure lines that only repeat a figure of the table in other
+inv_amp block bench takes its biases from bias_gen, servo included. Limits
+are shown for the rows that signoff judged. The measure lines that only repeat a figure of the table in other
 units are left out (vos, gm_ea, gm_mid, gain_mid, gain_low, gain_high, f_int,
 phase_int and phase_100k of error_amp, t_fall, t_fall2 and i_vdd_avg of por,
 gain_200k and f_upper of inv_amp), and so is t_up of por, the time at which
@@ -295,8 +295,8 @@ noise       ``vn_in_uv``                uV       max 6.0       4.794      4.966 
 noise       ``vn_200k_nv``              nV/rtHz                21.4       22.16       17.61           21.48          18.01      21.41
 startup     ``offset_mv``               mV       max 15        0.8909     1.73        1.611           1.128          0.6533     2.621
 startup     ``release_us``              us                     700        420         610             580            380        880
-startup     ``servo_release_mv``        mV       max 20        5.68       4.553       5.036           6.089          4.841      4.666
-startup     ``gate_error_mv``           mV                     0.3115     1.167       0.5767          0.6434         0.2906     1.035
+startup     ``servo_release_mv``        mV       max 20        5.582      4.553       5.043           6.005          4.85       4.666
+startup     ``gate_error_mv``           mV                     0.3115     1.167       0.5767          0.6434         0.2896     1.035
 startup     ``nw_p_v``                  V                      0.6741     0.6722      0.7633          0.7535         0.684      0.7527
 startup     ``nw_n_v``                  V                      0.6741     0.6722      0.7633          0.7535         0.684      0.7527
 startup     ``icore_p_ua``              uA                     2.519      2.574       2.523           2.545          2.501      2.59
@@ -306,8 +306,8 @@ bulk_loop   ``pm_deg``                  deg      min 50        62.25      57.76 
 bulk_loop   ``crossover_khz``           kHz      max 17.5      5.456      7.301       7.398           6.268          8.043      5.981
 bulk_loop   ``pm_common_deg``           deg                    62.25      57.76       63.79           63.06          66.44      53.31
 bulk_loop   ``pm_differential_deg``     deg                    84.69      81.42       84.15           84.2           84.11      81.61
-servo_loop  ``pm_deg``                  deg      min 50        76.81      73.79       70.07           74.13          70.67      75.09
-servo_loop  ``crossover_mhz``           MHz                    0.5075     0.641       0.8393          0.5926         0.8544     0.5685
+servo_loop  ``pm_deg``                  deg      min 50        82.85      80.89       78.61           81.18          79.01      81.78
+servo_loop  ``crossover_mhz``           MHz                    0.2707     0.3512      0.4616          0.3209         0.4695     0.3077
 error_amp   ``ea_current_na``           nA                     51.95      56.32       51.54           53.04          51.43      56.32
 error_amp   ``input_offset_mv``         mV                     -0.0493    -0.2438     4.805e-3        -0.02097       -0.01263   -0.1886
 error_amp   ``gm_ea_us``                uS                     0.1658     0.1663      0.2127          0.1659         0.2129     0.1663
@@ -344,19 +344,19 @@ por         ``rst_high_during_ramp``    flag                   1          1     
 por         ``i_static_na``             nA                     0.6699     0.6923      0.5182          0.4791         0.1316     1.837
 por         ``t_release_vddh_late_us``  us                     723.7      424.3       630.9           596.3          389.9      897.6
 por         ``rst_high_vddh_late``      flag                   1          1           1               1              1          1
-inv_amp     ``nw_bal_v``                V                      0.6738     0.6731      0.7635          0.7543         0.6832     0.754
+inv_amp     ``nw_bal_v``                V                      0.6738     0.6721      0.7635          0.7534         0.6842     0.7525
 inv_amp     ``nw_lo``                   V                      0.46       0.46        0.54            0.54           0.46       0.54
 inv_amp     ``nw_hi``                   V                      0.93       1.17        0.93            0.93           0.93       1.17
-inv_amp     ``i_core_ua``               uA                     2.5        2.505       2.499           2.501          2.499      2.507
-inv_amp     ``out_err_mv``              mV                     -0.08251   -9.760e-3   -9.622e-3       -0.06042       -0.0613    -0.02885
-inv_amp     ``gate_n_err_mv``           mV                     -0.01664   0.0381      -0.03154        -2.589e-3      -0.01878   0.07499
-inv_amp     ``gate_p_err_mv``           mV                     0.3244     1.18        0.5777          0.6523         0.2658     1.064
-inv_amp     ``r_prn_gohm``              Gohm                   0.0983     0.04406     0.08092         0.08425        0.08316    0.04394
-inv_amp     ``r_prp_gohm``              Gohm                   0.1018     0.08115     0.0843          0.09904        0.08478    0.08497
-inv_amp     ``r_prin_gohm``             Gohm                   4.205      1.422       1.672           2.57           3.096      1.454
+inv_amp     ``i_core_ua``               uA                     2.519      2.575       2.522           2.545          2.499      2.59
+inv_amp     ``out_err_mv``              mV                     -0.03292   -0.0367     -0.02906        -0.04079       -0.03396   -0.04986
+inv_amp     ``gate_n_err_mv``           mV                     -0.0164    0.03547     -0.03226        -0.003574      -0.01847   0.07206
+inv_amp     ``gate_p_err_mv``           mV                     0.3228     1.184       0.5805          0.6523         0.265      1.069
+inv_amp     ``r_prn_gohm``              Gohm                   0.09799    0.04379     0.08071         0.0837         0.08316    0.04365
+inv_amp     ``r_prp_gohm``              Gohm                   0.1015     0.07978     0.08408         0.09822        0.08478    0.08332
+inv_amp     ``r_prin_gohm``             Gohm                   4.178      1.396       1.66            2.534          3.096      1.422
 inv_amp     ``gain_db``                 dB                     19.13      19.17       19.57           19.26          19.37      19.37
-inv_amp     ``f_upper_khz``             kHz                    800        812.7       941.9           796.9          972.7      782.9
-inv_amp     ``vn_in_uv``                uV                     3.335      3.454       2.729           3.35           2.778      3.356
+inv_amp     ``f_upper_khz``             kHz                    804.8      830.8       949.1           808            972.7      803.4
+inv_amp     ``vn_in_uv``                uV                     3.326      3.424       2.721           3.331          2.778      3.32
 ==========  ==========================  =======  ============  =========  ==========  ==============  =============  =========  =========
 
 No run failed, and every row was met at every crossing. The closest cases are
@@ -389,7 +389,6 @@ Wells at VDD 0.84 V with VDDH 1.08 V
    amplifier keeps its high output impedance up to 0.926 and 0.894 V. At
    least 0.14 V of well range is left above the operating point.
 
-The run took 2 min 13 s on the shared machine: 27 s for the 30 block runs, one
-at a time, and 107 s for the 30 amplifier runs, two at a time. The ac, noise
-and startup runs took 3 to 7 s each, servo_loop 6 to 8 s and bulk_loop 9 to
-13 s.
+The table is from ``make crossings`` of this revision, with 4 pF on VBN. It
+took 2 min 0 s on 8 cores: 30 s for the 30 block runs, one at a time, and
+90 s for the 30 amplifier runs, two at a time.
