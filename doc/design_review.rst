@@ -87,10 +87,10 @@ model and the packet, made on the circuit as built.
      - minor
      - That pairing joins the crossing runs of the startup and bulk_loop
        benches at 0 and 70 C.
-     - ``make crossings``, crossings tt_cold_narrow and tt_hot_narrow: the
-       wells settle at 0.763 and 0.753 V, with 0.14 V or more left below the
-       top of the error amplifier's range, and every judged row is met (table
-       in the design notes).
+     - ``make crossings`` (schematic), crossings tt_cold_narrow and
+       tt_hot_narrow: the wells settle at 0.763 and 0.753 V, with 0.14 V or
+       more left below the top of the error amplifier's range, and every
+       judged row is met (table in the design notes).
    * - R8
      - At slow_cold the pseudo-resistor conductance of 1e-14 S is near
        ngspice's pivtol, and a failed operating point becomes a transient one.
@@ -167,7 +167,7 @@ model and the packet, made on the circuit as built.
        0.15 Gohm bound.
      - The operating-point check of every bench at fast_hot. The startup
        bench prints the gate-to-replica distance (gate_error_mv), 1.17 mV at
-       the ff_hot_low crossing.
+       the ff_hot_low crossing (``make crossings``, schematic).
    * - L4
      - PSRR is set by the core row and the wiring. Every fF from VDD into one
        gate node adds 1 fF / 5 pF of ripple at the input.
