@@ -249,6 +249,13 @@ Timing capacitor over the MIM area limit
    timing capacitor is 93 um square. It is drawn as two halves in parallel,
    which LVS merges into the one device of the schematic.
 
+Two layouts drawn at once
+   The kit's PCell library writes its preprocessed modules into the temporary
+   folder under fixed names and deletes them after loading. When signoff
+   built the layouts of two planted faults at once, one build deleted the
+   other's file and failed. The layout script now gives the library a
+   temporary folder of its own for each run.
+
 Crossings
 ---------
 

@@ -1578,15 +1578,13 @@ def draw_preamp_open(layout):
     top_below = max(core.dbbox().top, gate_bias.dbbox().top)
 
     # error amplifiers beside the channels, mirrored, pins toward the axis
-    placed_ea = {}
-    if "error_amp" in cells:
-        ea, ea_pins = cells["error_amp"]
-        ea_box = ea.dbbox()
-        ea_x = input_x - 1.0 - 6.0 + ea_box.left
-        ea_y = top_below - ea_box.top
-        place_cell(cell, ea, ea_x, ea_y, mirror=True)
-        place_cell(cell, ea, -ea_x, ea_y)
-        placed_ea = {"P": move_pins(ea_pins, ea_x, ea_y, mirror=True), "N": move_pins(ea_pins, -ea_x, ea_y)}
+    ea, ea_pins = cells["error_amp"]
+    ea_box = ea.dbbox()
+    ea_x = input_x - 1.0 - 6.0 + ea_box.left
+    ea_y = top_below - ea_box.top
+    place_cell(cell, ea, ea_x, ea_y, mirror=True)
+    place_cell(cell, ea, -ea_x, ea_y)
+    placed_ea = {"P": move_pins(ea_pins, ea_x, ea_y, mirror=True), "N": move_pins(ea_pins, -ea_x, ea_y)}
 
     channel = Channel(cell, top_below + 2.0)
     core_pin = {}
@@ -1653,7 +1651,7 @@ def draw_preamp_open(layout):
             channel.rise(net, x, y_bus)
 
         # error amplifier pins straight up
-        for pin in placed_ea.get(channel_name, []):
+        for pin in placed_ea[channel_name]:
             net = {"OUT": "OUT" + channel_name, "NW": "NWE" + channel_name, "IB": "IEA1" if side < 0 else "IEA2"}.get(pin.net, pin.net)
             if pin.layer == "Metal5":
                 channel.rise(net, pin.box.center().x, pin.box.bottom, "Metal5", 2.0)
@@ -1661,9 +1659,9 @@ def draw_preamp_open(layout):
                 channel.rise(net, pin.box.center().x, pin.box.bottom, pin.layer, 0.3)
 
     # far side: the periphery cells turned over, pins down into the channel
-    order = [block for block in ("por", "vref_div", "pr_bias", "bias") if block in cells]
+    order = ["por", "vref_div", "pr_bias", "bias"]
     gap = 8.0
-    total = sum(cells[block][0].dbbox().width() for block in order) + gap * max(len(order) - 1, 0)
+    total = sum(cells[block][0].dbbox().width() for block in order) + gap * (len(order) - 1)
     blocked = [(x - width / 2 - 0.6, x + width / 2 + 0.6) for _, _, x, width in channel.below]
     x = -total / 2
     y_far = channel.top + 3.0
