@@ -239,6 +239,13 @@ Junction area lumped onto a dummy
    junction into NWN, on one channel only. The dummies of the core wells are
    now tied to their own well, and both wells extract alike.
 
+Gate bar too close on narrow fingers
+   On the 0.15 um fingers of the pseudo-resistors the PCell's contact pads
+   stand out beyond the channel, and a gate bar placed from the channel's own
+   Activ left its Metal1 0.145 um from the stripe's Metal1 (M1.b needs
+   0.18 um, kit DRC on the pr_bias cell). The bar is now placed clear of all
+   the device's Activ.
+
 Two channel nets on one row
    IEA1 and IEA2 shorted while they shared a row of the wiring channel. Every
    net now has a row of its own, and the script stops when two nets overlap
