@@ -6,7 +6,7 @@ BLOCKS := error_amp bias_gen vref_div por inv_amp
 CROSSINGS := ss_hot ff_hot_low tt_cold_narrow tt_hot_narrow ss_bcs ff_wcs
 AMPLIFIER_BENCHES := ac noise startup bulk_loop servo_loop
 
-.PHONY: all check test layout picture coupling signoff sim budget blocks crossings crossing-blocks clean
+.PHONY: all check test model packet layout picture coupling signoff sim budget blocks crossings crossing-blocks clean
 
 all: check
 
@@ -18,6 +18,12 @@ $(SPICEINIT):
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+model: build/model/preamp.osdi
+
+build/model/preamp.osdi: model/preamp.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 layout:
 	$(PYTHON) layout/preamp.py
@@ -31,7 +37,7 @@ coupling: layout
 	signoff extract signoff/preamp.toml preamp_open
 	$(PYTHON) -m preamp.coupling build/extracted/preamp_open.spice preamp_open
 
-signoff: layout
+signoff: layout model
 	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

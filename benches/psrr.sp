@@ -23,10 +23,12 @@ alter vdd acmag = 1
 ac lin 1 200k 200k
 let re_vsup = real(v(outp) - v(outn))
 let im_vsup = imag(v(outp) - v(outn))
+let re_vcom = real((v(outp) + v(outn)) / 2)
+let im_vcom = imag((v(outp) + v(outn)) / 2)
 let re_vin = ac1.re_vin
 let im_vin = ac1.im_vin
 let re_vout = ac1.re_vout
 let im_vout = ac1.im_vout
-wrdata psrr.txt re_vin im_vin re_vout im_vout re_vsup im_vsup
+wrdata psrr.txt re_vin im_vin re_vout im_vout re_vsup im_vsup re_vcom im_vcom
 .endc
 .end

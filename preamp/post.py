@@ -44,6 +44,10 @@ def pin_transfer(folder, name="ac.txt"):
 
 def ac(folder):
     checked_point(folder)
+    return ac_figures(folder)
+
+
+def ac_figures(folder):
     frequency, transfer = pin_transfer(folder)
     lower, upper = measure.band_edges(frequency, transfer)
     figures = {"gain_db": measure.gain_db_at(frequency, transfer, CENTRE), "f_upper_khz": upper / 1e3}
@@ -54,6 +58,10 @@ def ac(folder):
 
 def noise(folder):
     checked_point(folder)
+    return noise_figures(folder)
+
+
+def noise_figures(folder):
     frequency, transfer = pin_transfer(folder)
     table = measure.read_table(folder / "noise.txt", ["frequency", "onoise_spectrum"])
     if len(table["frequency"]) != len(frequency) or not np.allclose(table["frequency"], frequency, rtol=1e-9):
@@ -65,15 +73,20 @@ def noise(folder):
 
 def psrr(folder):
     checked_point(folder)
-    table = measure.read_table(folder / "psrr.txt",
-                               ["frequency", "re_vin", "im_vin", "re_vout", "im_vout", "re_vsup", "im_vsup"])
+    return psrr_figures(folder)
+
+
+def psrr_figures(folder):
+    table = measure.read_table(folder / "psrr.txt", ["frequency", "re_vin", "im_vin", "re_vout", "im_vout",
+                                                     "re_vsup", "im_vsup", "re_vcom", "im_vcom"])
     frequency = table["frequency"]
     signal = measure.complex_column(table, "vout") / measure.complex_column(table, "vin")
     supply = measure.complex_column(table, "vsup")
     at = int(np.argmin(np.abs(frequency - CENTRE)))
     if abs(frequency[at] - CENTRE) > 1e-6 * CENTRE:
         raise MeasureError("the sweep has no point at 200 kHz")
-    return {"psrr_db": measure.psrr_db(signal[at], supply[at])}
+    common = measure.complex_column(table, "vcom")
+    return {"psrr_db": measure.psrr_db(signal[at], supply[at]), "supply_gain": float(abs(common[at]))}
 
 
 def settled_end(table, label):

@@ -78,10 +78,12 @@ def test_noise_refuses_two_grids(tmp_path, capsys):
 def test_psrr(tmp_path, capsys):
     write_point(tmp_path)
     write_table(tmp_path / "psrr.txt", {"frequency": [200e3], "re_vin": [1.0], "im_vin": [0.0],
-                                       "re_vout": [9.0], "im_vout": [3.0], "re_vsup": [0.0], "im_vsup": [0.1]})
+                                       "re_vout": [9.0], "im_vout": [3.0], "re_vsup": [0.0], "im_vsup": [0.1],
+                                       "re_vcom": [0.6], "im_vcom": [-0.8]})
     code, figures, _ = run("psrr", tmp_path, capsys)
     assert code == 0
     assert figures["psrr_db"] == pytest.approx(20 * math.log10(math.hypot(9, 3) / 0.1), abs=1e-3)
+    assert figures["supply_gain"] == pytest.approx(1.0, abs=1e-6)
 
 
 def startup_table(folder, outp=0.405, outn=0.392, release=0.6e-3, stop=2.01e-3, settle_from=0.0):
