@@ -47,8 +47,16 @@ check: test signoff
 sim:
 	signoff sim signoff/preamp.toml burst --corner tt
 
-budget:
-	$(PYTHON) -m preamp.budget
+# the budget beside the as-built amplifier: extracted benches at tt and fast_hot, and the
+# noise of every schematic device at fast_hot
+budget: layout model $(SPICEINIT)
+	@mkdir -p build/budget/terms
+	signoff sim signoff/preamp.toml ac noise power bulk_loop --corner tt,fast_hot --samples 0 -j 4 \
+	  --out build/budget/runs > build/budget/runs.log 2>&1 || { cat build/budget/runs.log; exit 1; }
+	sed "s/corners.lib tt/corners.lib fast_hot/" benches/noise_terms.sp > build/budget/terms/noise_terms.sp
+	cd build/budget/terms && SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b noise_terms.sp > noise_terms.log 2>&1
+	@if grep -E '^Error|[Tt]imestep too small' build/budget/terms/noise_terms.log; then exit 1; fi
+	$(PYTHON) -m preamp.budget build/budget
 
 # every block bench at every corner named in the argument
 # A run fails on a non-zero exit, an ngspice error or a bench that printed no figure.

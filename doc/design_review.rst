@@ -197,8 +197,11 @@ model and the packet, made on the circuit as built.
      - minor
      - The fit reads schematic block runs at the same corner, never the
        extracted netlist and never the 200 kHz gain.
-     - Not built yet: the model, its fit and the model fault stand in
-       signoff/pending.
+     - Row model_gain on the ``model`` bench at tt, slow_cold and
+       fast_hot, which fits on the schematic ac, noise and psrr decks and
+       compares with the extracted amplifier, and the fault
+       exchanged_model_corners. The fit itself is tested in
+       ``tests/test_model.py``.
    * - L8
      - The packet takes about 5 million steps at a 0.5 us noise sample time.
      - minor

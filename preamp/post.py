@@ -159,7 +159,8 @@ def bulk_loop(folder):
     margins = loop_margins(folder, "loop.txt", ("common", "differential"))
     return {"pm_deg": measure.worst(margin for margin, _ in margins),
             "crossover_khz": measure.worst((crossover for _, crossover in margins), lowest=False) / 1e3,
-            "pm_common_deg": margins[0][0], "pm_differential_deg": margins[1][0]}
+            "pm_common_deg": margins[0][0], "pm_differential_deg": margins[1][0],
+            "crossover_common_khz": margins[0][1] / 1e3, "crossover_differential_khz": margins[1][1] / 1e3}
 
 
 def servo_loop(folder):
@@ -169,13 +170,15 @@ def servo_loop(folder):
 
 
 def power(folder):
-    checked_point(folder)
+    point = checked_point(folder)
     table = measure.read_table(folder / "power.txt", ["time", "vdd_v", "idd", "vddh_v", "iddh"])
     time = table["time"]
     start, stop = time[0] + 0.5 * (time[-1] - time[0]), time[-1]
-    total = (measure.mean_power(time, table["vdd_v"], table["idd"], start, stop)
-             + measure.mean_power(time, table["vddh_v"], table["iddh"], start, stop))
-    return {"power_uw": total * 1e6}
+    vdd = measure.mean_power(time, table["vdd_v"], table["idd"], start, stop)
+    vddh = measure.mean_power(time, table["vddh_v"], table["iddh"], start, stop)
+    cores = (point["icore_p"] + point["icore_n"]) * point["vdd_v"]
+    return {"power_uw": (vdd + vddh) * 1e6, "power_vdd_uw": vdd * 1e6, "power_vddh_uw": vddh * 1e6,
+            "power_cores_uw": cores * 1e6}
 
 
 def burst(folder):

@@ -153,6 +153,8 @@ def test_power_adds_both_supplies(tmp_path, capsys):
                                          "vddh_v": 1.2 * ones, "iddh": 100e-9 * ones})
     code, figures, _ = run("power", tmp_path, capsys)
     assert code == 0 and figures["power_uw"] == pytest.approx(4.92, rel=1e-6)
+    assert figures["power_vdd_uw"] == pytest.approx(4.8, rel=1e-6)
+    assert figures["power_vddh_uw"] == pytest.approx(0.12, rel=1e-6)
 
 
 def test_burst_error_against_the_ac_gain(tmp_path, capsys):
