@@ -5,8 +5,9 @@ CORNERS := tt slow_cold fast_hot
 BLOCKS := error_amp bias_gen vref_div por inv_amp
 CROSSINGS := ss_hot ff_hot_low tt_cold_narrow tt_hot_narrow ss_bcs ff_wcs
 AMPLIFIER_BENCHES := ac noise startup bulk_loop servo_loop
+DATASHEET_BENCHES := ac noise startup cap_loop bulk_loop ripple
 
-.PHONY: all check test model packet layout picture coupling signoff sim budget blocks crossings crossing-blocks clean
+.PHONY: all check test model packet datasheet layout picture coupling signoff sim budget blocks crossings crossing-blocks clean
 
 all: check
 
@@ -43,6 +44,22 @@ signoff: layout model
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# the 128-bit packet through the model at tt, with its run time
+packet: layout model
+	@start=$$(date +%s); signoff sim signoff/preamp.toml packet --corner tt --out build/packet || exit 1; \
+	echo "packet run: $$(($$(date +%s) - start)) s"
+
+# the datasheet's plots, from the extracted amplifier at three corners and the packet through
+# the model, and its table of rows from the last make signoff, outside CI
+datasheet: layout model
+	$(PYTHON) -m pip install --quiet matplotlib
+	signoff sim signoff/preamp.toml $(DATASHEET_BENCHES) --corner tt,slow_cold,fast_hot --samples 0 -j 4 \
+	  --out build/datasheet/runs
+	signoff sim signoff/preamp.toml packet --corner tt --out build/datasheet/packet
+	$(PYTHON) -m preamp.plots build/datasheet/runs build/datasheet/packet/spec/packet/tt doc
+	$(PYTHON) -m preamp.results doc/results.rst "the last make signoff, at revision $$(git describe --always --dirty)" \
+	  signoff/preamp.toml:build/signoff/preamp signoff/preamp_drawn.toml:build/signoff/preamp_drawn
 
 sim:
 	signoff sim signoff/preamp.toml burst --corner tt
