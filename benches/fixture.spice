@@ -1,6 +1,6 @@
 * transducer, pads, loads and the bench supplies
 
-.param ibias_value=100n vpr_value=0
+.param ibias_value=100n vpr_value=0.25
 
 * transducer across the pins: motional branch (200 kHz, Q = 4) to the drive, plate capacitance across
 .subckt fixture INP INN OUTP OUTN DRIVE

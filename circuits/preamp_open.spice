@@ -13,7 +13,7 @@
 
 * shared bias
 xbias IBIAS VBN VBP IEA1 IEA2 IPR VREF SENSE DRAIN VDD VDDH VSS bias_gen
-xprbias VBN VBP VREF VPRN VPRP VPRI IPR VDD VSS pr_bias
+xprbias VBN VBP VPRN VPRP IPR VDD VSS pr_bias
 xref VREF VDD VSS vref_div
 xpor RST RSTB VDD VDDH VSS por
 
@@ -28,8 +28,10 @@ xint_p NWEP VDD cap_cmim w=57.5u l=57.5u
 xint_n NWEN VDD cap_cmim w=57.5u l=57.5u
 
 * input bias and reset
-xprin_p INP VREF VPRI pseudo_res_in
-xprin_n INN VREF VPRI pseudo_res_in
+* The input pseudo-resistors take their gate from the VPR pin, because one fixed voltage keeps
+* them inside their resistance window at every corner.
+xprin_p INP VREF VPR pseudo_res_in
+xprin_n INN VREF VPR pseudo_res_in
 xrstin_p INP RST VREF VSS sg13_lv_nmos w=0.15u l=1u
 xrstin_n INN RST VREF VSS sg13_lv_nmos w=0.15u l=1u
 

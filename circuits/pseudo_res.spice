@@ -12,11 +12,11 @@ xm1 a gate mid mid sg13_lv_pmos w=0.15u l=10u
 xm2 mid gate b mid sg13_lv_pmos w=0.15u l=10u
 .ends pseudo_res_in
 
-* gate bias of every pseudo-resistor
-* Each replica pair sits on the node that its pseudo-resistors hold (vbn, vbp or vref) with
-* the same finger width and length, so their saturation current is a fixed fraction of the
+* gate bias of the core pseudo-resistors
+* Each replica pair sits on the node that its pseudo-resistors hold (vbn or vbp) with the
+* same finger width and length, so their saturation current is a fixed fraction of the
 * replica current at every corner.
-.subckt pr_bias vbn vbp vref vprn vprp vpri ipr vdd vss
+.subckt pr_bias vbn vbp vprn vprp ipr vdd vss
 xin ipr ipr vdd vdd sg13_lv_pmos w=15u l=1u ng=50   ; 0.5 na a finger from the 25 na sink
 xsrcn vprn ipr vdd vdd sg13_lv_pmos w=1.5u l=1u ng=5   ; five fingers, 2.5 na
 xsrcp vprp ipr vdd vdd sg13_lv_pmos w=1.5u l=1u ng=5   ; five fingers, 2.5 na
@@ -30,12 +30,4 @@ xrepn2 midn vprn vbn vss sg13_lv_nmos w=2.4u l=3u ng=8
 * gate_p side
 xrepp1 vprp vprp midp vss sg13_lv_nmos w=2.4u l=3u ng=8   ; as on gate_n
 xrepp2 midp vprp vbp vss sg13_lv_nmos w=2.4u l=3u ng=8
-
-* input side, about 2 na drawn from vref
-xrepi1 midi vpri vref midi sg13_lv_pmos w=18u l=10u ng=120   ; 120 input fingers, near 2 gohm
-xrepi2 vpri vpri midi midi sg13_lv_pmos w=18u l=10u ng=120
-xsinki1 vpri vbn sinki1 vss sg13_lv_nmos w=0.15u l=10u   ; four long units in series, about 2 na
-xsinki2 sinki1 vbn sinki2 vss sg13_lv_nmos w=0.15u l=10u
-xsinki3 sinki2 vbn sinki3 vss sg13_lv_nmos w=0.15u l=10u
-xsinki4 sinki3 vbn vss vss sg13_lv_nmos w=0.15u l=10u
 .ends pr_bias

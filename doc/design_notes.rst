@@ -73,12 +73,66 @@ VDD step leaves the core current low
 
 One fixed gate voltage spreads the resistance by 1e6
    A PMOS pseudo-resistor on a fixed gate measured 1e10 to 2e14 ohm between
-   the corners, and at 2e14 ohm the operating point failed silently. Each
-   pseudo-resistor is now biased by a replica pair of the same finger size that
-   sits on the node it holds and carries a fixed share of the IPR current, so
-   its resistance is Ut over that share at every corner. The VPR pin is left
-   without a load, which departs from the specification and is listed in
-   signoff/pending.
+   the corners, and at 2e14 ohm the operating point failed silently. Each gate
+   pseudo-resistor of the cores is therefore biased by a replica pair of the
+   same finger size that sits on the node it holds and carries a fixed share
+   of the IPR current, so its resistance is Ut over that share at every
+   corner. The input pseudo-resistors have a window wide enough for one fixed
+   gate voltage, so they take the VPR pin (next entry).
+
+Input pseudo-resistors on the VPR pin
+   The input pseudo-resistors (pseudo_res_in, a PMOS pair on its own well
+   from each input to VREF) take their gate from the VPR pin, referred to VSS
+   and held at one fixed voltage. The replica pair and its four-unit sink that
+   biased them near 2 Gohm were removed from pr_bias.
+
+   The lower bound of their window comes from the common-mode bulk loop, not
+   from noise or loading. Below 1 Gohm their thermal noise into the
+   transducer, which presents well under 1 kohm between the pins in band,
+   adds far less than 1 nV/rtHz (4.947 uV at fast_hot with the
+   pseudo-resistors at 6.9 and at 14 Mohm). In common mode each input returns
+   to VREF only through its pseudo-resistor and about 6 pF, and a corner
+   within a decade of the bulk-loop crossover takes phase margin. The
+   common-mode margin at the ff_wcs crossing was 50.7, 51.6, 51.9 and 53.1
+   degrees at VPR of 0.22, 0.24, 0.25 and 0.3 V, so the range starts at
+   0.24 V, where the pseudo-resistor is 0.14 Gohm at ff and 70 C.
+
+   The upper bound comes from leakage at cold corners, where the resistance
+   rises faster than the leakage falls. At slow_cold the inputs sit 2.4, 3.2,
+   4.4, 5.9 and 8.0 mV below VREF at 0.24, 0.25, 0.26, 0.27 and 0.28 V, so a
+   5 mV limit ends the range at 0.26 V. Hot corners set no bound (under
+   0.6 mV at fast_hot even at 0.4 V), and start-up sets none, because the
+   reset holds both inputs on VREF until release. Leakage here is only what
+   the kit's MOS models carry, with no well-to-substrate diode and no pad or
+   ESD structure.
+
+   Resistance of one pseudo_res_in with its source side at VREF, in Gohm, from
+   an ac run at 1 mHz on the schematic (scratch decks, not kept):
+
+   ==============  ======  ======  ======  ======  ======  ======  ======  ======
+   Corner          0 V     0.1 V   0.2 V   0.24 V  0.25 V  0.26 V  0.3 V   0.4 V
+   ==============  ======  ======  ======  ======  ======  ======  ======  ======
+   tt              0.0172  0.123   2.69    9.88    13.7    18.9    69.3    1570
+   slow_cold       0.140   4.45    164     682     971     1380    5350    57100
+   fast_hot        0.0069  0.0144  0.0598  0.144   0.184   0.237   0.684   11.0
+   ss_hot          0.0520  0.553   9.08    28.0    37.1    49.0    148     1760
+   ff_hot_low      0.0088  0.0227  0.144   0.399   0.521   0.684   2.06    33.1
+   tt_cold_narrow  0.0142  0.111   3.38    14.3    20.4    29.3    123     3500
+   tt_hot_narrow   0.0125  0.0442  0.441   1.32    1.75    2.31    7.11    114
+   ==============  ======  ======  ======  ======  ======  ======  ======  ======
+
+   ss_bcs equals slow_cold and ff_wcs equals fast_hot, because the passives do
+   not enter. VPR is held between 0.24 and 0.26 V, and the benches use
+   0.25 V. At both ends, ``signoff sim signoff/preamp.toml startup psrr ac
+   --corner tt,slow_cold,fast_hot --schematic --samples 10 --at
+   vpr_value=0.24,0.26`` met every row that it judged, with the same gain,
+   edge, PSRR (53.8 to 54.4 dB worst) and start-up offsets (2.6 to 3.2 mV
+   worst) at 0.24 and 0.26 V within 0.01. The bulk-loop margin at fast_hot
+   was 52.4, 54.3, 56.5 and 57.6 degrees at 0.15, 0.2, 0.25 and 0.3 V
+   (schematic). In a scratch sweep that changed VPR by alterparam and reset,
+   slow_cold at 0.2 V landed in a wrong operating point (OUTP 490 mV from
+   VREF). Every signoff bench at 0.24 and 0.26 V passed its operating-point
+   check.
 
 gate_n replica in triode at fast_hot
    At ff and 70 C a 48-finger replica on 2.5 nA needed almost no gate voltage,

@@ -40,11 +40,13 @@ model and the packet, made on the circuit as built.
        Each pseudo-resistor is a pair of the device type whose threshold
        tracks its node, biased by a replica pair on that node that carries a
        fixed share of the IPR current, so its resistance hardly moves with
-       the corner. The VPR pin is left without a load (listed in
-       signoff/pending).
+       the corner. The input pseudo-resistors, whose window is wider, take
+       their gate from the VPR pin, which holds them between 0.14 Gohm and
+       1.4 Tohm over the corners and crossings from 0.24 to 0.26 V.
      - The operating-point check of every bench (gates within 2 mV of their
        replicas) at every corner. The block bench of ``inv_amp`` prints every
-       pseudo-resistor's resistance.
+       pseudo-resistor's resistance. The range of VPR is in the design notes
+       (Input pseudo-resistors on the VPR pin) with the runs at both ends.
    * - R3
      - The floating transducer leaves the common-mode bulk loop with 27 to 34
        degrees of margin, while a probe on one well reads 41 to 55 degrees.

@@ -387,8 +387,6 @@ PERIPHERY_SIZES = {
     "pr_in": (15, 1, 50),           # xin
     "pr_source": (1.5, 1, 5),       # xsrcn, xsrcp
     "pr_replica": (2.4, 3, 8),      # xrepn1-2, xrepp1-2
-    "pr_input": (18, 10, 120),      # xrepi1-2
-    "pr_sink": (0.15, 10, 1),       # xsinki1-4
     # vref_div
     "div_segment": (0.5, 62, 0),    # xupper1-8, xlower1-8: w, l, bends
     "div_filter": (52, 52),
@@ -730,16 +728,13 @@ def draw_pr_bias(layout, name="pr_bias", labelled=False):
     wi, li = finger_size("pr_in")
     ws, ls = finger_size("pr_source")
     wr, lr = finger_size("pr_replica")
-    wq, lq = finger_size("pr_input")
-    wk, lk = finger_size("pr_sink")
     sources = PERIPHERY_SIZES["pr_source"][2]
     rows = DeviceRows(cell)
 
-    # replica pairs on vbn and vbp, series sink of the input side
+    # replica pairs on vbn and vbp
     rows.row([RowGroup("vss", [
         unit_row("nmos", wr, lr, ["vprn"] * 4 + ["vbn"] * 4, "vprn", "midn"),
         unit_row("nmos", wr, lr, ["vprp"] * 4 + ["vbp"] * 4, "vprp", "midp"),
-        RowDevice("nmos", wk, lk, ("vpri", "sinki1", "sinki2", "sinki3", "vss"), "vbn"),
     ])])
 
     # ipr mirror, the two five-finger sources at its ends
@@ -749,13 +744,7 @@ def draw_pr_bias(layout, name="pr_bias", labelled=False):
     rows.row([RowGroup("vdd", [source("vprn"), unit_row("pmos", wi, li, ["ipr"] * inputs, "ipr", "vdd"),
                             source("vprp")], True)])
 
-    # input-side replica pair, folded into rows in the midi well
-    stripes = PERIPHERY_SIZES["pr_input"][2] // 2
-    per_row = 8
-    for _ in range(stripes // (per_row // 2)):
-        rows.row([RowGroup("midi", [unit_row("pmos", wq, lq, ["vref", "vpri"] * (per_row // 2), "vpri", "midi")], True)])
-
-    pins = rows.finish(["vbn", "vbp", "vref", "vprn", "vprp", "vpri", "ipr", "vdd", "vss"])
+    pins = rows.finish(["vbn", "vbp", "vprn", "vprp", "ipr", "vdd", "vss"])
     if labelled:
         label_pins(cell, pins)
     return cell, pins
@@ -1432,10 +1421,10 @@ def draw_input_bias(layout, name="input_bias", labelled=False):
     reset = MATCHED_SIZES["input_reset"]
     devices = [
         ("nmos", reset["w"], reset["l"], ("IN", "RST", "VREF"), "VSS"),
-        ("pmos", pr["w"], pr["l"], ("IN", "VPRI", "MID"), "MID"),
-        ("pmos", pr["w"], pr["l"], ("MID", "VPRI", "VREF"), "MID"),
+        ("pmos", pr["w"], pr["l"], ("IN", "VPR", "MID"), "MID"),
+        ("pmos", pr["w"], pr["l"], ("MID", "VPR", "VREF"), "MID"),
     ]
-    return draw_ladder(layout, name, devices, ["IN", "RST", "VREF", "VPRI", "VSS"], labelled)
+    return draw_ladder(layout, name, devices, ["IN", "RST", "VREF", "VPR", "VSS"], labelled)
 
 
 # assembly
@@ -1456,7 +1445,7 @@ CHANNEL_ROWS = [
     (("VBP",), CHANNEL_ROW),
     (("VPRN",), CHANNEL_ROW),
     (("VPRP",), CHANNEL_ROW),
-    (("VPRI",), CHANNEL_ROW),
+    (("VPR",), CHANNEL_ROW),
     (("IPR",), CHANNEL_ROW),
     (("RST",), CHANNEL_ROW),
     (("RSTB",), CHANNEL_ROW),
@@ -1697,10 +1686,11 @@ def draw_preamp_open(layout):
         channel.reach(rail, extent.right - 1.0)
     if "IBIAS" in channel.spans:
         channel.reach("IBIAS", extent.right - 1.0)
+    channel.reach("VPR", extent.left + 1.0)
     channel.finish()
 
     # pins
-    for net in ("OUTP", "OUTN", "FBP", "FBN", "NWP", "NWN", "NWEP", "NWEN", "DRAIN", "SENSE", "IBIAS", "VDD", "VDDH", "VSS"):
+    for net in ("OUTP", "OUTN", "FBP", "FBN", "NWP", "NWN", "NWEP", "NWEN", "DRAIN", "SENSE", "IBIAS", "VPR", "VDD", "VDDH", "VSS"):
         if net in channel.spans:
             row = channel.row(net)
             length = min(1.0, row.width())
@@ -1708,9 +1698,6 @@ def draw_preamp_open(layout):
                 labels.append(Pin(net, "Metal4", box(row.left, row.bottom, row.left + length, row.top)))
             else:
                 labels.append(Pin(net, "Metal4", box(row.right - length, row.bottom, row.right, row.top)))
-    vpr = box(extent.left + 1.0, channel.top + 0.2, extent.left + 2.0, channel.top + 1.0)
-    rect(cell, "Metal4", vpr)
-    labels.append(Pin("VPR", "Metal4", vpr))
     return cell, labels, channel
 
 

@@ -6,14 +6,17 @@ module preamp_model(INP, INN, OUTP, OUTN, VDD, VSS);
     electrical INP, INN, OUTP, OUTN, VDD, VSS;
     electrical noise, slow, band, rail;
 
-    parameter real gain = 9.5 from (0:inf);
-    parameter real f_high_pass = 6.5e3 from (0:inf);
-    parameter real f_low_pass = 790e3 from (0:inf);
-    parameter real noise_density = 20e-9 from [0:inf);
-    parameter real psrr_db = 50.0;
-    parameter real supply_gain = 0.8;
+    // fitted at each corner from the schematic
+    parameter real gain = 9.9 from (0:inf);                  // V/V, mid-band
+    parameter real f_high_pass = 6.6e3 from (0:inf);         // Hz, bulk loop
+    parameter real f_low_pass = 780e3 from (0:inf);          // Hz, capacitive loop
+    parameter real noise_density = 19.1e-9 from [0:inf);     // V/rtHz, input-referred
+    parameter real psrr_db = 58.0;                           // input-referred, from VDD
+    parameter real supply_gain = 1.2;                        // each output per volt of VDD, in band
+
+    // drawn values, not fitted: each pin's capacitors and its pseudo-resistor at tt
     parameter real input_cap = 5e-12 from [0:inf);
-    parameter real input_res = 2e9 from (0:inf);
+    parameter real input_res = 1.4e10 from (0:inf);
 
     real supply, signal, common, tau_high, tau_low;
 

@@ -11,7 +11,8 @@ vvddh vddh 0 {vddh}
 vref ref 0 {vdd/2}
 ibias vdd ibias 100n
 xbias ibias vbn vbp vddh vddh ipr ref drain drain vdd vddh 0 bias_gen
-xprbias vbn vbp ref vprn vprp vpri ipr vdd 0 pr_bias
+xprbias vbn vbp vprn vprp ipr vdd 0 pr_bias
+vpr vpr 0 0.25
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 
@@ -19,7 +20,7 @@ vrstb rstb 0 {vdd}
 vin src 0 dc 0 ac 1
 csrc src in 1n
 cpad in 0 1p
-xprin in ref vpri pseudo_res_in
+xprin in ref vpr pseudo_res_in
 xamp in out out nw gate_n gate_p vbn vbp vprn vprp rst rstb vdd 0 inv_amp
 cload out 0 2p
 
@@ -40,7 +41,7 @@ let r_prn_gohm = 1e-9*(1/@n.xamp.xprn.xm1.nsg13_lv_nmos[gds] + 1/@n.xamp.xprn.xm
 let r_prp_gohm = 1e-9*(1/@n.xamp.xprp.xm1.nsg13_lv_nmos[gds] + 1/@n.xamp.xprp.xm2.nsg13_lv_nmos[gds])
 let r_prin_gohm = 1e-9*(1/@n.xprin.xm1.nsg13_lv_pmos[gds] + 1/@n.xprin.xm2.nsg13_lv_pmos[gds])
 print nw_lo nw_hi i_core_ua out_err_mv gate_n_err_mv gate_p_err_mv r_prn_gohm r_prp_gohm r_prin_gohm
-print v(drain) v(vbn) v(vbp) v(gate_n) v(gate_p) v(vprn) v(vprp) v(vpri)
+print v(drain) v(vbn) v(vbp) v(gate_n) v(gate_p) v(vprn) v(vprp)
 
 ac dec 50 1k 10meg
 let h = abs(v(out)/v(in))
