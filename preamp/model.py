@@ -157,17 +157,5 @@ def compare(header, netlist, folder):
     return figures
 
 
-def main():
-    try:
-        header, netlist, folder = spice.signoff_paths()
-        figures = compare(header, netlist, folder)
-    except MeasureError as error:
-        print(f"model: no figure, {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.command_bench("model", compare))

@@ -251,17 +251,5 @@ def run(header, netlist, folder):
             "drive_uv": drive * 1e6}
 
 
-def main():
-    try:
-        header, netlist, folder = spice.signoff_paths()
-        figures = run(header, netlist, folder)
-    except MeasureError as error:
-        print(f"packet: no figure, {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.command_bench("packet", run))

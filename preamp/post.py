@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, spice
 from .measure import MeasureError
 
 CENTRE = 200e3
@@ -216,8 +216,7 @@ def main(arguments):
     except MeasureError as error:
         print(f"{arguments[0]}: no figure, {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 

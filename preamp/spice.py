@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from .measure import MeasureError
@@ -49,3 +50,19 @@ def simulate(folder, name, header, body):
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise MeasureError(f"{name}: ngspice failed ({reason}), see {folder / (name + '.log')}")
     return log
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def command_bench(label, work):
+    """Run a command bench's work on signoff's header, netlist and folder, and print its figures."""
+    try:
+        figures = work(*signoff_paths())
+    except MeasureError as error:
+        print(f"{label}: no figure, {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
