@@ -41,7 +41,8 @@ coupling: layout
 signoff: layout model
 	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; done; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open row)"; fi; \
+	exit $$status
 
 check: test signoff
 

@@ -317,6 +317,140 @@ Two layouts drawn at once
    other's file and failed. The layout script now gives the library a
    temporary folder of its own for each run.
 
+Model and packet
+----------------
+
+The model fits its gain on the peak, not on one frequency
+   The fit takes the mid-band peak and the two -3 dB edges of the
+   schematic's ac bench, and solves the product of a first-order high-pass
+   and low-pass for its gain and corners, so that the model's own peak and
+   edges match. With close corners the product's peak falls below the gain
+   and its edges move outwards, so taking the edges as the corners would be
+   wrong by a few percent. At 200 kHz the model stands about 0.1 dB above the
+   schematic, which rolls off faster than one pole below its edge, and the
+   extracted layout is another 0.2 dB lower. The first runs of the ``model``
+   bench, before VPR took the input pseudo-resistors, gave a gain error of
+   0.32, 0.27 and 0.33 dB at tt, slow_cold and fast_hot.
+
+PSRR of a symmetric schematic
+   The nominal schematic rejects VDD by 124 dB, which only measures the
+   numerical symmetry of the two channels. The model's psrr_db is the worst
+   of five fixed-seed mismatch samples of the schematic's psrr bench instead
+   (mismatch sections of the kit's libraries, seeds 1 to 5), and the bench
+   prints the worst of the same seeds on the extracted layout beside it.
+   Device numbering differs between the schematic and the extraction, so the
+   same seed does not draw the same mismatch on both.
+
+Inner nets of the extracted netlist in a command bench
+   The first model bench on the extracted netlist failed its operating-point
+   check, because the nets of ``preamp_open`` came with Magic's names
+   (such as ``net_n86_47_n165_62``) in place of VBN and the gate nets. The run was made while
+   the schematic and layout disagreed over the VPR change. With both in step
+   the nets keep their names and the check runs on the extracted amplifier
+   as on the schematic.
+
+trrandom type 1 is uniform
+   ``trrandom(1 TS 0 SIGMA 0)`` draws uniformly from -SIGMA to SIGMA, with a
+   spread of 0.577 SIGMA, which would have put the packet's noise 4.8 dB low.
+   Type 2 is Gaussian (spread 1.003, kurtosis 2.98). A run at 10 ns
+   resolution showed that ngspice holds each sample for the whole sample
+   time and does not interpolate, so the droop correction is that of a hold
+   (1 / sinc(0.1), 0.143 dB).
+
+Record step misread the carrier
+   With ``.options interp`` ngspice draws the record's points linearly
+   between its own time steps, which grow long between the noise sample
+   breakpoints. A 0.5 us record read the 70 uV carrier 1 to 3 % off, against
+   70.01 uV at 10 ns resolution. The time step is capped at 0.05 us, which
+   brings it within 0.3 % for about 10 % more run time.
+
+Packet noise 3 % above its sizing
+   The input-referred density measured in the packet's transient is about
+   20.1 nV/rtHz against the 19.52 nV/rtHz that sized it, in every band
+   checked, which puts the SNR 0.25 dB under the expected 21.1 dB. The
+   sizing itself holds within 0.6 % on a numpy record of held Gaussian
+   samples. The cause was not found.
+
+Budget against the as-built amplifier
+-------------------------------------
+
+``make budget`` prints each figure of the budget beside the as-built one. The
+first comparison (extracted benches at tt and fast_hot, and the noise of
+every schematic device at fast_hot, on the circuit before VPR took the input
+pseudo-resistors) found five figures more than 20 % off: the upper edge, the
+bulk-loop crossover, the noise of the gate pseudo-resistors and of the error
+amplifiers, and the VDDH power. Each was mended with what it had missed, and
+the feedback capacitor with them, because the edge and the well gain depend
+on it:
+
+Feedback capacitor and gain
+   The budget drew Cf at Cin / 10. The core's open-loop gain is only about
+   50, so the loop gain is near 3 and the closed-loop gain falls short of
+   Cin / Cf by 1 + 1 / (A beta). Cf is now solved for a gain of 10 with that
+   factor (336 fF against 380 fF drawn).
+
+Upper edge
+   The budget's edge left out the core's own output conductance, which adds
+   gm / A to gm beta. It gave 507 kHz at 70 C against 610 kHz extracted at
+   fast_hot, and now gives 537 kHz.
+
+Gate pseudo-resistor noise
+   The budget took four pseudo-resistors at the 0.09 Gohm floor, each referred
+   through its half input capacitor in full (9.24 nV/rtHz against 6.68
+   simulated). Two things were missing. The gate_n pseudo-resistor follows its
+   replica down to 0.044 Gohm at fast_hot. Each gate moves only its own
+   device, so its noise reaches the output weighted by that device's share of
+   the core gm, about one half. The term is now 5.75 nV/rtHz.
+
+Bulk-loop crossover
+   The budget used a well gain of 0.6 and an error amplifier gm of 0.15 uS,
+   which gave 2.9 kHz against 6.8 kHz (differential) and 3.1 kHz (common
+   mode). The well gain is now derived: the body share of the PMOS gm (0.2,
+   from the kit's operating point, where the card's gamma gives only 0.12),
+   times the PMOS share of the core gm, times 1 / beta of one gate node, less
+   the finite loop gain. In common mode the pins float on their pads, so each
+   input half reaches ground in series with half a pad and the well gain is
+   about 0.4 times lower. The gm comes from the 12.5 nA tail. The budget now
+   gives 6.9 and 2.8 kHz.
+
+Error amplifier noise
+   The budget carried a guessed 2 nV/rtHz (3.98 simulated). It is now the
+   shot noise of the pair, folding sinks, mirror and both cascodes (48 nA in
+   all), each reaching the well at unity, on the 5 pF integrator at 200 kHz
+   and through the well gain: 3.5 nV/rtHz. The cascodes count because at
+   200 kHz the fold nodes' capacitance bypasses the sinks' output resistance.
+
+VDDH power
+   The budget left out the replica drain servo, 50 nA on VDDH, and gave
+   0.13 uW against 0.19 uW.
+
+The reset switches on the gate nodes (about 1.4 nV/rtHz per channel at
+fast_hot) and the input pseudo-resistors have no term in the budget. After the
+mends every figure with a term lies within 20 % of the as-built one. ``make
+budget`` at revision 7059607 printed:
+
+.. code-block:: text
+
+   figure                                  budget  as built  unit      ratio  source
+   gain at 200 kHz                             10      9.26  V/V        0.93  ac, tt, extracted
+   feedback capacitor                         336       380  fF         1.13  drawn units
+   upper -3 dB at 70 C                        537       610  kHz        1.14  ac, fast_hot, extracted
+   bulk-loop crossover, differential         6.89      6.78  kHz        0.98  bulk_loop, tt, extracted
+   bulk-loop crossover, common               2.78      3.11  kHz        1.12  bulk_loop, tt, extracted
+   noise, cores, thermal                     18.6      18.9  nV/rtHz    1.02  noise terms, fast_hot, schematic
+   noise, gate pseudo-resistors              5.75      6.68  nV/rtHz    1.16  noise terms, fast_hot, schematic
+   noise, input pseudo-resistors             none   0.00445  nV/rtHz          noise terms, fast_hot, schematic, no budget term
+   noise, transducer Rm                      3.08       2.6  nV/rtHz    0.84  noise terms, fast_hot, schematic
+   noise, error amplifiers                    3.5      3.98  nV/rtHz    1.14  noise terms, fast_hot, schematic
+   noise, cores, flicker                      8.5      7.69  nV/rtHz    0.90  noise terms, fast_hot, schematic
+   noise, the rest                           none      1.98  nV/rtHz          noise terms, fast_hot, schematic, no budget term
+   noise, total                              21.7      22.6  nV/rtHz    1.04  noise, fast_hot, extracted
+   noise, 175 to 225 kHz                     4.86      5.06  uV rms     1.04  noise, fast_hot, extracted
+   power, cores                                 4      4.04  uW         1.01  power, tt, extracted
+   power, rest of VDD                         1.9      1.91  uW         1.00  power, tt, extracted
+   power, VDDH                              0.187     0.186  uW         0.99  power, tt, extracted
+   power, total                              6.09      6.13  uW         1.01  power, tt, extracted
+
 Crossings
 ---------
 
@@ -329,6 +463,12 @@ signoff with ``benches/crossings.toml``, whose rows carry the limits of
 ``signoff/preamp.toml``. Every block bench runs from the crossing sections of
 ``benches/blocks/corners.lib``. The target exits non-zero when a run fails,
 prints no figure or misses a row.
+
+The table below was made before VPR took the input pseudo-resistors, with
+their replica bias near 2 Gohm. After that change only the bulk_loop bench was
+run again at the crossings, at ff_wcs and ff_hot_low (51.9 and 57.4 degrees
+at VPR of 0.25 V), together with the resistance of the input pseudo-resistor
+at every crossing (Input pseudo-resistors on the VPR pin).
 
 ==============  =======  ======  ======  ===========  ========
 Crossing        Devices  VDD     VDDH    Temperature  Passives

@@ -209,4 +209,7 @@ model and the packet, made on the circuit as built.
      - minor
      - Sigma is e_n / sqrt(2 x sample time) with the hold droop corrected,
        and the sizing gets a test of its own.
-     - Not built yet: the packet stands in signoff/pending.
+     - The stretch row packet_errors on the ``packet`` bench at tt, whose
+       run time is recorded in the datasheet, and the sizing tests in
+       ``tests/test_packet.py`` (held Gaussian samples of the computed sigma
+       show the wanted density at 200 kHz, and a factor of 2 is caught).
