@@ -59,11 +59,7 @@ def gain_curve(folder):
 
 
 def input_noise(folder):
-    frequency, transfer = post.pin_transfer(folder)
-    table = measure.read_table(folder / "noise.txt", ["frequency", "onoise_spectrum"])
-    if len(table["frequency"]) != len(frequency) or not np.allclose(table["frequency"], frequency, rtol=1e-9):
-        raise MeasureError(f"{folder}: the noise and ac sweeps are not on one grid")
-    density = table["onoise_spectrum"] / np.abs(transfer)
+    frequency, density = post.input_density(folder)
     return {"frequency": frequency, "density": density,
             "band_rms": measure.band_rms(frequency, density, *post.BAND)}
 
@@ -80,14 +76,9 @@ def startup_traces(folder):
 
 def loop_curves(folder, sides):
     """Loop gain of each side, with its phase turned so that the margin reads as 180 degrees plus the phase at crossover."""
-    columns = ["frequency"] + [f"{part}_{kind}_{side}" for side in sides
-                               for kind in ("vv", "ii") for part in ("re", "im")]
-    table = measure.read_table(folder / "loop.txt", columns)
-    frequency = table["frequency"]
+    frequency, gains = post.loop_gains(folder, "loop.txt", sides)
     curves = {}
-    for side in sides:
-        gain = measure.loop_gain(measure.complex_column(table, f"vv_{side}"),
-                                 measure.complex_column(table, f"ii_{side}"))
+    for side, gain in gains.items():
         margin, crossover = measure.phase_margin(frequency, gain)
         phase = np.degrees(np.unwrap(np.angle(gain)))
         at_crossover = np.interp(np.log10(crossover), np.log10(frequency), phase)

@@ -61,12 +61,17 @@ def noise(folder):
     return noise_figures(folder)
 
 
-def noise_figures(folder):
+def input_density(folder):
+    """Input-referred noise density: the output noise over the pin-to-output transfer."""
     frequency, transfer = pin_transfer(folder)
     table = measure.read_table(folder / "noise.txt", ["frequency", "onoise_spectrum"])
     if len(table["frequency"]) != len(frequency) or not np.allclose(table["frequency"], frequency, rtol=1e-9):
         raise MeasureError("the noise and ac sweeps are not on one grid")
-    density = table["onoise_spectrum"] / np.abs(transfer)
+    return frequency, table["onoise_spectrum"] / np.abs(transfer)
+
+
+def noise_figures(folder):
+    frequency, density = input_density(folder)
     return {"vn_in_uv": measure.band_rms(frequency, density, *BAND) * 1e6,
             "vn_200k_nv": measure.interpolate_log(frequency, density, CENTRE) * 1e9}
 
@@ -135,16 +140,19 @@ def supply_step(folder):
     return {"current_error_pct": measure.worst(errors, lowest=False), "offset_mv": midrail_offset_mv(end)}
 
 
-def loop_margins(folder, name, sides):
+def loop_gains(folder, name, sides):
+    """Frequency and the loop gain of each side, from a loop bench's double injection."""
     columns = ["frequency"] + [f"{part}_{kind}_{side}" for side in sides
                                for kind in ("vv", "ii") for part in ("re", "im")]
     table = measure.read_table(folder / name, columns)
-    results = []
-    for side in sides:
-        gain = measure.loop_gain(measure.complex_column(table, f"vv_{side}"),
-                                 measure.complex_column(table, f"ii_{side}"))
-        results.append(measure.phase_margin(table["frequency"], gain))
-    return results
+    return table["frequency"], {side: measure.loop_gain(measure.complex_column(table, f"vv_{side}"),
+                                                        measure.complex_column(table, f"ii_{side}"))
+                                for side in sides}
+
+
+def loop_margins(folder, name, sides):
+    frequency, gains = loop_gains(folder, name, sides)
+    return [measure.phase_margin(frequency, gains[side]) for side in sides]
 
 
 def cap_loop(folder):
