@@ -4,7 +4,7 @@ bulk_loop: both wells broken together, in phase and in antiphase
 
 * probes: zero-volt source from the error amplifier side, current into the core well
 .subckt loop_dut INP INN OUTP OUTN VDD VDDH VSS IBIAS VPR
-xopen INP INN OUTP OUTN OUTP OUTN NWP NWN NWEP NWEN DRAIN DRAIN VDD VDDH VSS IBIAS VPR preamp_open
+xopen INP INN OUTP OUTN OUTP OUTN NWP NWN NWEP NWEN DRAIN DRAIN VDD VDDH VSS IBIAS VPR RST IVGA IENV ILP ICMP GNP GPP GNN GPN preamp_open
 vprobe_p NWEP NWP dc 0 ac {vac}
 iprobe_p 0 NWP dc 0 ac {iac}
 vprobe_n NWEN NWN dc 0 ac {vac * sense}

@@ -4,7 +4,7 @@ cap_loop: capacitive feedback loop of each channel, broken between core output a
 
 * probes: zero-volt source from the core output, current into the feedback side
 .subckt loop_dut INP INN OUTP OUTN VDD VDDH VSS IBIAS VPR
-xopen INP INN OUTP OUTN FBP FBN NWP NWN NWP NWN DRAIN DRAIN VDD VDDH VSS IBIAS VPR preamp_open
+xopen INP INN OUTP OUTN FBP FBN NWP NWN NWP NWN DRAIN DRAIN VDD VDDH VSS IBIAS VPR RST IVGA IENV ILP ICMP GNP GPP GNN GPN preamp_open
 vprobe_p OUTP FBP dc 0 ac {vac_p}
 iprobe_p 0 FBP dc 0 ac {iac_p}
 vprobe_n OUTN FBN dc 0 ac {vac_n}

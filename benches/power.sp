@@ -5,7 +5,7 @@ power: mean supply power after settling, from a transient
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 ibias vdd ibias {ibias_value}
-vpr vpr 0 {vpr_value}
+cvpr vpr 0 {vpr_cap}
 xfixture inp inn outp outn drive fixture
 vsig drive inn dc 0
 xdut inp inn outp outn vdd vddh 0 ibias vpr preamp

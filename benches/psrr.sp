@@ -5,7 +5,7 @@ psrr: input-referred rejection of VDD at 200 kHz
 vdd vdd 0 dc {vdd} ac 0
 vddh vddh 0 {vddh}
 ibias vdd ibias {ibias_value}
-vpr vpr 0 {vpr_value}
+cvpr vpr 0 {vpr_cap}
 xfixture inp inn outp outn drive fixture
 vsig drive inn dc 0 ac 1
 xdut inp inn outp outn vdd vddh 0 ibias vpr preamp

@@ -5,7 +5,7 @@ ripple: differential spur under a 20 mV square ripple at 200 kHz on VDD
 vdd vdd 0 dc {vdd} pulse({vdd - 10m} {vdd + 10m} 0 2n 2n 2.498u 5u)
 vddh vddh 0 {vddh}
 ibias vdd ibias {ibias_value}
-vpr vpr 0 {vpr_value}
+cvpr vpr 0 {vpr_cap}
 xfixture inp inn outp outn drive fixture
 vsig drive inn dc 0
 xdut inp inn outp outn vdd vddh 0 ibias vpr preamp

@@ -4,7 +4,7 @@ servo_loop: replica drain servo, broken between the replica drain and the servo 
 
 * probes: zero-volt source from the replica drain, current into the servo input
 .subckt loop_dut INP INN OUTP OUTN VDD VDDH VSS IBIAS VPR
-xopen INP INN OUTP OUTN OUTP OUTN NWP NWN NWP NWN DRAIN SENSE VDD VDDH VSS IBIAS VPR preamp_open
+xopen INP INN OUTP OUTN OUTP OUTN NWP NWN NWP NWN DRAIN SENSE VDD VDDH VSS IBIAS VPR RST IVGA IENV ILP ICMP GNP GPP GNN GPN preamp_open
 vprobe DRAIN SENSE dc 0 ac {vac}
 iprobe 0 SENSE dc 0 ac {iac}
 .ends loop_dut

@@ -7,7 +7,7 @@ supply_step: VDD falls from 0.84 to 0.76 V after the reset has released
 vdd vdd 0 pwl(0 0 10u {vdd_high} {step_time} {vdd_high} {step_time + 10u} {vdd_low})
 vddh vddh 0 pwl(0 0 10u {vddh})
 ibias vdd ibias pwl(0 0 10u {ibias_value})
-vpr vpr 0 pwl(0 0 10u {vpr_value})
+cvpr vpr 0 {vpr_cap}
 xfixture inp inn outp outn drive fixture
 vsig drive inn dc 0
 xdut inp inn outp outn vdd vddh 0 ibias vpr preamp

@@ -1,4 +1,4 @@
-.subckt bias_gen IBIAS VBN VBP IEA1 IEA2 IPR VREF SENSE DRAIN VDD VDDH VSS
+.subckt bias_gen IBIAS VBN VBP IEA1 IEA2 IPR IVGA IENV ILP ICMP VREF SENSE DRAIN VDD VDDH VSS
 
 * input stack
 * the upper diode sets the cascode gate at IBIAS, so every cascoded copy
@@ -85,7 +85,7 @@ xsvload2 VBN svmirror VSS VSS sg13_lv_nmos w=1u l=4u
 * to the servo input loads it
 xsvcap VBN VSS cap_cmim w=51.6u l=51.6u
 
-* error amplifier and level shifter sinks
+* error amplifier, pseudo-resistor bias and servo sinks
 xsink1 drain1 gate VSS VSS sg13_lv_nmos w=2u l=8u
 xcasc1 IEA1 IBIAS drain1 VSS sg13_lv_nmos w=1u l=4u
 xsink2 drain2 gate VSS VSS sg13_lv_nmos w=2u l=8u
@@ -94,5 +94,15 @@ xsink3 drain3 gate VSS VSS sg13_lv_nmos w=2u l=8u
 xcasc3 IPR IBIAS drain3 VSS sg13_lv_nmos w=1u l=4u
 xsink4 drain4 gate VSS VSS sg13_lv_nmos w=2u l=8u
 xcasc4 svbias IBIAS drain4 VSS sg13_lv_nmos w=1u l=4u
+
+* receiver chain sinks, one unit each
+xsink5 drain5 gate VSS VSS sg13_lv_nmos w=2u l=8u
+xcasc5 IVGA IBIAS drain5 VSS sg13_lv_nmos w=1u l=4u
+xsink6 drain6 gate VSS VSS sg13_lv_nmos w=2u l=8u
+xcasc6 IENV IBIAS drain6 VSS sg13_lv_nmos w=1u l=4u
+xsink7 drain7 gate VSS VSS sg13_lv_nmos w=2u l=8u
+xcasc7 ILP IBIAS drain7 VSS sg13_lv_nmos w=1u l=4u
+xsink8 drain8 gate VSS VSS sg13_lv_nmos w=2u l=8u
+xcasc8 ICMP IBIAS drain8 VSS sg13_lv_nmos w=1u l=4u
 
 .ends bias_gen

@@ -31,7 +31,9 @@ than a decade below the band.
 
 VREF is VDD/2 from two rhigh strings. The gate pseudo-resistors are biased by
 replica pairs on the IPR current, near 0.09 Gohm. The input pseudo-resistors
-hold each pin at VREF, with their gate on the VPR pin. A power-on reset holds
+hold each pin at VREF through 0.2 to 0.4 Gohm, biased by a replica pair of
+their own on VREF that carries 2.5 nA, and the replica's gate node is the VPR
+pin. A power-on reset holds
 every gate on its replica and both inputs on VREF until 0.3 to 1 ms after the
 later of the two supplies is up.
 
@@ -50,7 +52,7 @@ later of the two supplies is up.
   IBIAS o-- bias_gen: tenfold mirror, PMOS replica, NMOS replica with   --> VBN VBP IEA1 IEA2 IPR
             its drain servo on VDDH (4 pF on VBN), sinks
             pr_bias: replica pairs for the gate pseudo-resistors        --> VPRN VPRP
-  VPR   o-- gates of the input pseudo-resistors
+  VPR   o-- gate node of the input pseudo-resistors' replica (in pr_bias)
   VDD   o-- vref_div: two rhigh strings                                  --> VREF = VDD/2
   VDD, VDDH o-- por: rhigh and cmim delay, inverter chain                 --> RST, RSTB
 
@@ -90,12 +92,51 @@ Pins
      - 100 nA into the pin
      - reference of the tenfold mirror
    * - VPR
-     - in
-     - one fixed value from 0.24 to 0.26 V, referred to VSS
-     - gate of the input pseudo-resistors, which draw only gate leakage
+     - in/out
+     - 0.03 V (slow_cold) to 0.25 V (fast_hot) when left open
+     - gate node of the input pseudo-resistors' replica
 
-IBIAS and VPR keep one value at every corner and every mismatch sample,
-because there is no trim.
+IBIAS keeps one value at every corner and every mismatch sample, because
+there is no trim.
+
+VPR
+---
+
+The VPR pin is the gate node of the replica that biases the input
+pseudo-resistors, so it needs no connection. Its impedance is that of the
+replica pair at 2.5 nA, about 15 Mohm, and every use other than leaving it
+open must respect that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Use
+     - Effect
+   * - Left open
+     - The pseudo-resistors sit at 0.28, 0.39 and 0.22 Gohm at tt, slow_cold
+       and fast_hot (inv_amp block bench, schematic), and a pad leakage of
+       1 pA at 0 C to 10 pA at 70 C of either sign moves each input 0.38 to
+       2.25 mV from VREF (row input_dc, extracted). Every row of the
+       specification is met this way.
+   * - Decoupled
+     - A capacitor to VSS filters the replica's own noise. With 10 pF and
+       100 pF the outputs were within 2.3 and 2.8 mV of mid-rail 2 ms after
+       power-up at the worst corner, against 2.3 mV with the 1 pF pad alone
+       (startup bench, schematic, nominal devices, ``signoff sim
+       signoff/preamp.toml startup --at vpr_cap=10p,100p``).
+   * - Observed
+     - A probe loads a node that carries only 2.5 nA. A 1 Gohm probe draws
+       0.03 to 0.25 nA over the corners, a tenth of the replica's current at
+       most, while a 10 Mohm probe would take all of it. These are estimates
+       from the VPR levels. No run with a probe was made.
+   * - Overdriven
+     - A source then sets the gate directly and the replica is bypassed. One
+       fixed voltage spreads the resistance by about 5300:1 over the corners
+       (0.25 V gives 14 Gohm at tt, 971 Gohm at slow_cold and 0.18 Gohm at
+       fast_hot), and at slow_cold a pad leakage of 1 pA then moves an input
+       by hundreds of mV (design notes, Fixed VPR against pad leakage). The
+       source must sink the replica's 2.5 nA.
 
 Operating conditions
 --------------------

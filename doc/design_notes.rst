@@ -80,11 +80,12 @@ One fixed gate voltage spreads the resistance by 1e6
    corner. The input pseudo-resistors have a window wide enough for one fixed
    gate voltage, so they take the VPR pin (next entry).
 
-Input pseudo-resistors on the VPR pin
-   The input pseudo-resistors (pseudo_res_in, a PMOS pair on its own well
-   from each input to VREF) take their gate from the VPR pin, referred to VSS
-   and held at one fixed voltage. The replica pair and its four-unit sink that
-   biased them near 2 Gohm were removed from pr_bias.
+Input pseudo-resistors on a fixed VPR
+   Before their own replica (next entry), the input pseudo-resistors
+   (pseudo_res_in, a PMOS pair on its own well from each input to VREF) took
+   their gate from the VPR pin, referred to VSS and held at one fixed voltage.
+   The replica pair and its four-unit sink that biased them near 2 Gohm had
+   been removed from pr_bias.
 
    The lower bound of their window comes from the common-mode bulk loop, not
    from noise or loading. Below 1 Gohm their thermal noise into the
@@ -133,6 +134,31 @@ Input pseudo-resistors on the VPR pin
    slow_cold at 0.2 V landed in a wrong operating point (OUTP 490 mV from
    VREF). Every signoff bench at 0.24 and 0.26 V passed its operating-point
    check.
+
+Fixed VPR against pad leakage
+   No fixed VPR survives a pad's leakage. At 0.25 V the pair was 971 Gohm at
+   slow_cold, so 1 pA drawn out of INP put it 0.40 V below VREF there (ac
+   bench, schematic), and holding 50 mV would have needed VPR at or below
+   0.16 V, below the 0.24 V that the common-mode bulk loop needs at ff_wcs.
+   The input pseudo-resistors now take their gate from a replica pair of
+   their own in pr_bias, 24 fingers of the same 0.15/10 um device on VREF,
+   which carries 2.5 nA from a fifth five-finger source of the IPR mirror
+   through an NMOS diode and sink. Its gate node is the VPR pin, left open on
+   a 1 pF pad in the benches. The pseudo-resistor then sits at 0.28, 0.39 and
+   0.22 Gohm at tt, slow_cold and fast_hot (inv_amp block bench, schematic),
+   with VPR at 0.127, 0.030 and 0.254 V (ac bench, schematic). At slow_cold
+   VPR is only 30 mV above VSS, so the sink runs below saturation and passes
+   less than 2.5 nA, which is why the resistance is highest there. The
+   replica draws its current from VREF, which moves VREF about 2 mV below
+   VDD/2.
+
+   Every bench now carries 1 pA at 0 C rising tenfold to 70 C out of or into
+   each input (leak_sign of 1 or -1 in the fixture). The row input_dc holds
+   each input within 50 mV of VREF with either sign, and the extracted
+   amplifier gave 0.38 mV (slow_cold) to 2.25 mV (fast_hot), with every
+   other row of ``signoff/preamp.toml`` met (signoff run of this revision).
+   The bulk-loop margin at fast_hot is 57.3 degrees extracted, against 57.0
+   degrees with VPR at 0.25 V.
 
 gate_n replica in triode at fast_hot
    At ff and 70 C a 48-finger replica on 2.5 nA needed almost no gate voltage,
@@ -464,11 +490,9 @@ signoff with ``benches/crossings.toml``, whose rows carry the limits of
 ``benches/blocks/corners.lib``. The target exits non-zero when a run fails,
 prints no figure or misses a row.
 
-The table below was made before VPR took the input pseudo-resistors, with
-their replica bias near 2 Gohm. After that change only the bulk_loop bench was
-run again at the crossings, at ff_wcs and ff_hot_low (51.9 and 57.4 degrees
-at VPR of 0.25 V), together with the resistance of the input pseudo-resistor
-at every crossing (Input pseudo-resistors on the VPR pin).
+The table below is from the input pseudo-resistors on their own replica,
+with VPR left open and the pad leakage of the fixture, whose sign is 1
+(out of each pin) except in ``input_dc_mv``, the worse of both signs.
 
 ==============  =======  ======  ======  ===========  ========
 Crossing        Devices  VDD     VDDH    Temperature  Passives
@@ -497,27 +521,29 @@ VDD passes 0.5 V.
 Bench       Figure                      Unit     Limit         ss_hot     ff_hot_low  tt_cold_narrow  tt_hot_narrow  ss_bcs     ff_wcs
 ==========  ==========================  =======  ============  =========  ==========  ==============  =============  =========  =========
 ac          ``gain_db``                 dB       18.0 to 21.0  19.24      19.32       19.72           19.39          19.54      19.49
-ac          ``f_upper_khz``             kHz      min 350       713        731.9       849.7           712.8          869.6      711.2
-ac          ``f_lower_hz``              Hz                     5201       6619        7040            5949           7678       5391
-noise       ``vn_in_uv``                uV       max 6.0       4.794      4.966       3.947           4.812          4.037      4.796
+ac          ``f_upper_khz``             kHz      min 350       713.2      731.9       849.6           712.9          869.6      711.2
+ac          ``f_lower_hz``              Hz                     5199       6617        7038            5947           7676       5388
+ac          ``input_dc_mv``             mV       max 50        3.611      2.307       0.2762          2.918          0.4019     2.259
+ac          ``vpr_v``                   V                      0.08006    0.2152      0.1249          0.1806         0.03036    0.2529
+noise       ``vn_in_uv``                uV       max 6.0       4.794      4.967       3.947           4.812          4.038      4.797
 noise       ``vn_200k_nv``              nV/rtHz                21.4       22.16       17.61           21.48          18.01      21.41
-startup     ``offset_mv``               mV       max 15        0.8909     1.73        1.611           1.128          0.6533     2.621
+startup     ``offset_mv``               mV       max 15        2.227      2.306       2.126           2.167          1.056      3.706
 startup     ``release_us``              us                     700        420         610             580            380        880
-startup     ``servo_release_mv``        mV       max 20        5.582      4.553       5.043           6.005          4.85       4.666
-startup     ``gate_error_mv``           mV                     0.3115     1.167       0.5767          0.6434         0.2896     1.035
-startup     ``nw_p_v``                  V                      0.6741     0.6722      0.7633          0.7535         0.684      0.7527
-startup     ``nw_n_v``                  V                      0.6741     0.6722      0.7633          0.7535         0.684      0.7527
-startup     ``icore_p_ua``              uA                     2.519      2.574       2.523           2.545          2.501      2.59
-startup     ``icore_n_ua``              uA                     2.519      2.574       2.523           2.545          2.501      2.59
-startup     ``servo_mv``                mV                     -6.107     -4.582      -5.039          -6.103         -4.845     -4.698
-bulk_loop   ``pm_deg``                  deg      min 50        62.25      57.76       63.79           63.06          66.44      53.31
-bulk_loop   ``crossover_khz``           kHz      max 17.5      5.456      7.301       7.398           6.268          8.043      5.981
-bulk_loop   ``pm_common_deg``           deg                    62.25      57.76       63.79           63.06          66.44      53.31
+startup     ``servo_release_mv``        mV       max 20        5.587      4.567       5.048           6.012          4.852      4.679
+startup     ``gate_error_mv``           mV                     0.2504     1.052       0.5526          0.4442         0.3474     0.8369
+startup     ``nw_p_v``                  V                      0.6765     0.6731      0.7636          0.7553         0.6833     0.7541
+startup     ``nw_n_v``                  V                      0.6765     0.6731      0.7636          0.7553         0.6833     0.7541
+startup     ``icore_p_ua``              uA                     2.504      2.571       2.52            2.535          2.505      2.584
+startup     ``icore_n_ua``              uA                     2.504      2.571       2.52            2.535          2.505      2.584
+startup     ``servo_mv``                mV                     -6.092     -4.587      -5.043          -6.095         -4.849     -4.697
+bulk_loop   ``pm_deg``                  deg      min 50        60.86      56.78       62.33           61.6           65.47      52.21
+bulk_loop   ``crossover_khz``           kHz      max 17.5      5.454      7.299       7.396           6.267          8.041      5.979
+bulk_loop   ``pm_common_deg``           deg                    60.86      56.78       62.33           61.6           65.47      52.21
 bulk_loop   ``pm_differential_deg``     deg                    84.69      81.42       84.15           84.2           84.11      81.61
-servo_loop  ``pm_deg``                  deg      min 50        82.85      80.89       78.61           81.18          79.01      81.78
-servo_loop  ``crossover_mhz``           MHz                    0.2707     0.3512      0.4616          0.3209         0.4695     0.3077
+servo_loop  ``pm_deg``                  deg      min 50        82.79      80.74       78.47           81.08          78.86      81.68
+servo_loop  ``crossover_mhz``           MHz                    0.2717     0.354       0.4644          0.3226         0.4722     0.3095
 error_amp   ``ea_current_na``           nA                     51.95      56.32       51.54           53.04          51.43      56.32
-error_amp   ``input_offset_mv``         mV                     -0.0493    -0.2438     4.805e-3        -0.02097       -0.01263   -0.1886
+error_amp   ``input_offset_mv``         mV                     -0.0493    -0.2438     0.004805        -0.02097       -0.01263   -0.1886
 error_amp   ``gm_ea_us``                uS                     0.1658     0.1663      0.2127          0.1659         0.2129     0.1663
 error_amp   ``nw_min_v``                V                      0          0           0               0              0          0
 error_amp   ``nw_max_v``                V                      1.08       1.32        1.08            1.08           1.08       1.32
@@ -530,18 +556,18 @@ error_amp   ``f_int_khz``               kHz                    4.78       5.821 
 error_amp   ``phase_int_deg``           deg                    -91.14     -91.3       -91.48          -91.23         -91.62     -91.06
 error_amp   ``phase_100k_deg``          deg                    -112.3     -110.9      -110.4          -111.8         -110.2     -110.9
 bias_gen    ``drain_v``                 V                      0.3814     0.3833      0.4209          0.4215         0.3811     0.4233
-bias_gen    ``drain_err_mv``            mV                     1.416      3.342       0.9231          1.533          1.086      3.262
-bias_gen    ``vbn_v``                   V                      0.1968     0.1075      0.2137          0.149          0.261      0.1063
-bias_gen    ``vbp_v``                   V                      0.4247     0.52        0.4969          0.5516         0.3707     0.5999
-bias_gen    ``i_nrep_na``               nA                     1004       1027        1007            1015           997.3      1032
-bias_gen    ``i_prep_na``               nA                     1001       1017        1001            1006           998.1      1020
-bias_gen    ``i_pcopy_na``              nA                     1004       1027        1007            1015           997.3      1032
-bias_gen    ``i_iea1_na``               nA                     25.1       25.49       25.07           25.18          25.04      25.49
-bias_gen    ``i_iea2_na``               nA                     25.1       25.49       25.07           25.18          25.04      25.49
-bias_gen    ``i_ipr_na``                nA                     25.1       25.49       25.07           25.18          25.04      25.49
-bias_gen    ``i_vdd_ua``                uA                     2.105      2.144       2.108           2.121          2.095      2.152
-bias_gen    ``i_vddh_na``               nA                     50.26      51.71       50.15           50.5           50.05      51.7
-bias_gen    ``i_iea1_high_na``          nA                     25.16      25.77       25.12           25.25          25.1       25.77
+bias_gen    ``drain_err_mv``            mV                     1.416      3.342       0.9231          1.533          1.086      3.263
+bias_gen    ``vbn_v``                   V                      0.1968     0.1074      0.2137          0.149          0.261      0.1063
+bias_gen    ``vbp_v``                   V                      0.4247     0.52        0.497           0.5516         0.3707     0.5999
+bias_gen    ``i_nrep_na``               nA                     1004       1027        1007            1015           997.1      1032
+bias_gen    ``i_prep_na``               nA                     1001       1017        1001            1006           997.9      1019
+bias_gen    ``i_pcopy_na``              nA                     1004       1027        1007            1015           997.1      1032
+bias_gen    ``i_iea1_na``               nA                     25.1       25.49       25.06           25.18          25.04      25.49
+bias_gen    ``i_iea2_na``               nA                     25.1       25.49       25.06           25.18          25.04      25.49
+bias_gen    ``i_ipr_na``                nA                     25.1       25.49       25.06           25.18          25.04      25.49
+bias_gen    ``i_vdd_ua``                uA                     2.105      2.143       2.108           2.121          2.095      2.152
+bias_gen    ``i_vddh_na``               nA                     50.26      51.7        50.14           50.49          50.04      51.69
+bias_gen    ``i_iea1_high_na``          nA                     25.16      25.76       25.11           25.25          25.1       25.76
 vref_div    ``vref_v``                  V                      0.38       0.38        0.42            0.42           0.38       0.42
 vref_div    ``vref_err_mv``             mV                     -2.287e-4  -2.285e-4   -2.792e-4       -2.792e-4      -2.285e-4  -2.793e-4
 vref_div    ``i_div_ua``                uA                     0.2089     0.3478      0.2455          0.2885         0.296      0.2309
@@ -552,17 +578,17 @@ por         ``rst_high_during_ramp``    flag                   1          1     
 por         ``i_static_na``             nA                     0.6699     0.6923      0.5182          0.4791         0.1316     1.837
 por         ``t_release_vddh_late_us``  us                     723.7      424.3       630.9           596.3          389.9      897.6
 por         ``rst_high_vddh_late``      flag                   1          1           1               1              1          1
-inv_amp     ``nw_bal_v``                V                      0.6738     0.6721      0.7635          0.7534         0.6842     0.7525
+inv_amp     ``nw_bal_v``                V                      0.674      0.6721      0.7633          0.7534         0.6842     0.7525
 inv_amp     ``nw_lo``                   V                      0.46       0.46        0.54            0.54           0.46       0.54
 inv_amp     ``nw_hi``                   V                      0.93       1.17        0.93            0.93           0.93       1.17
-inv_amp     ``i_core_ua``               uA                     2.519      2.575       2.522           2.545          2.499      2.59
-inv_amp     ``out_err_mv``              mV                     -0.03292   -0.0367     -0.02906        -0.04079       -0.03396   -0.04986
-inv_amp     ``gate_n_err_mv``           mV                     -0.0164    0.03547     -0.03226        -0.003574      -0.01847   0.07206
-inv_amp     ``gate_p_err_mv``           mV                     0.3228     1.184       0.5805          0.6523         0.265      1.069
-inv_amp     ``r_prn_gohm``              Gohm                   0.09799    0.04379     0.08071         0.0837         0.08316    0.04365
-inv_amp     ``r_prp_gohm``              Gohm                   0.1015     0.07978     0.08408         0.09822        0.08478    0.08332
-inv_amp     ``r_prin_gohm``             Gohm                   4.178      1.396       1.66            2.534          3.096      1.422
-inv_amp     ``gain_db``                 dB                     19.13      19.17       19.57           19.26          19.37      19.37
+inv_amp     ``i_core_ua``               uA                     2.519      2.575       2.522           2.545          2.499      2.591
+inv_amp     ``out_err_mv``              mV                     -0.04853   -0.038      -0.01691        -0.07724       -0.04045   -0.01521
+inv_amp     ``gate_n_err_mv``           mV                     -0.01642   0.03535     -0.03192        -0.003497      -0.01829   0.07192
+inv_amp     ``gate_p_err_mv``           mV                     0.3231     1.184       0.5792          0.6534         0.2656     1.068
+inv_amp     ``r_prn_gohm``              Gohm                   0.09799    0.04379     0.08071         0.0837         0.08319    0.04365
+inv_amp     ``r_prp_gohm``              Gohm                   0.1015     0.07978     0.08408         0.09823        0.0848     0.08332
+inv_amp     ``r_prin_gohm``             Gohm                   0.3418     0.2205      0.2611          0.279          0.3863     0.2157
+inv_amp     ``gain_db``                 dB                     19.14      19.18       19.58           19.27          19.37      19.38
 inv_amp     ``f_upper_khz``             kHz                    804.8      830.8       949.1           808            972.7      803.4
 inv_amp     ``vn_in_uv``                uV                     3.326      3.424       2.721           3.331          2.778      3.32
 ==========  ==========================  =======  ============  =========  ==========  ==============  =============  =========  =========
@@ -571,21 +597,28 @@ No run failed, and every row was met at every crossing. The closest cases are
 these:
 
 Bulk loop at ff_wcs
-   The common-mode margin is 53.3 degrees, 3.3 degrees above the row. With ff
-   devices at 70 C, wcs passives give 4.5 degrees less than bcs passives
-   (57.8 degrees at ff_hot_low), while VDD moves it by less than 0.1 degree
-   (bulk_loop at both crossings with VDD at 0.76 and 0.84 V). The larger
+   The common-mode margin is 52.2 degrees, 2.2 degrees above the row (53.3
+   degrees with the input pseudo-resistors near 2 Gohm, before VPR). With ff
+   devices at 70 C, wcs passives give 4.6 degrees less than bcs passives
+   (56.8 degrees at ff_hot_low), while VDD moved it by less than 0.1 degree
+   in an earlier run at both VDD values. The larger
    cap_cmim lowers the crossover from 7.3 to 6.0 kHz. The likely cause of the
    lost margin is that the crossover then lies nearer the corner of the gate
    pseudo-resistors, which no separate run has checked.
 
 Gate error at ff_hot_low
    gate_p sits 1.18 mV from VBP in the inv_amp block bench and the gates are
-   within 1.17 mV of their replicas at the end of the startup run, against the
+   within 1.05 mV of their replicas at the end of the startup run, against the
    2 mV of the operating-point check. This is consistent with the PMOS gate
    current at ff and 70 C through the 0.081 Gohm pseudo-resistor on gate_p.
    The one on gate_n falls to 0.044 Gohm there, still above the 20 Mohm noise
    bound.
+
+Input DC at ss_hot
+   The inputs sit 3.6 mV from VREF with 10 pA out of each pin, the largest
+   offset of the crossings, because at ss and 70 C the input pseudo-resistor
+   keeps 0.34 Gohm while the leakage is at its highest. VPR sits at 80 mV
+   there.
 
 Reset release
    The release spans 367 us (ss_bcs) to 863 us (ff_wcs), and 898 us with VDDH
@@ -597,6 +630,6 @@ Wells at VDD 0.84 V with VDDH 1.08 V
    amplifier keeps its high output impedance up to 0.926 and 0.894 V. At
    least 0.14 V of well range is left above the operating point.
 
-The table is from ``make crossings`` of this revision, with 4 pF on VBN. It
-took 2 min 0 s on 8 cores: 30 s for the 30 block runs, one at a time, and
-90 s for the 30 amplifier runs, two at a time.
+The table is from ``make crossings`` with the input replica, on the
+schematic. It took 2 min 3 s on 8 cores: 27 s for the 30 block runs, one at a
+time, and 97 s for the 36 amplifier runs, two at a time.

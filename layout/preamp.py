@@ -374,10 +374,10 @@ PERIPHERY_SIZES = {
     "ea_input": (10, 2),        # xin, xinref
     "ea_integrator": (57.5, 57.5),  # xint_p, xint_n in preamp_open
     # bias_gen
-    "bias_unit": (2, 8),        # xdiode1-4, xmirror1-40, xsink1-4
+    "bias_unit": (2, 8),        # xdiode1-4, xmirror1-40, xsink1-8
     "bias_cascode_in": (4, 4, 4),   # xcascin: w, l, ng
     "bias_cascode_mirror": (40, 4, 40),  # xcascmirror: w, l, ng
-    "bias_cascode": (1, 4),     # xcasc1-4
+    "bias_cascode": (1, 4),     # xcasc1-8
     "bias_servo_bias": (1, 10),  # xsvdiode, xsvtail
     "bias_servo_pair": (2, 2),  # xsvin, xsvref
     "bias_servo_load": (1, 4),  # xsvload1-2
@@ -385,8 +385,10 @@ PERIPHERY_SIZES = {
     "bias_servo_cap": (51.6, 51.6),
     # pr_bias
     "pr_in": (15, 1, 50),           # xin
-    "pr_source": (1.5, 1, 5),       # xsrcn, xsrcp
+    "pr_source": (1.5, 1, 5),       # xsrcn, xsrcp, xsrci
     "pr_replica": (2.4, 3, 8),      # xrepn1-2, xrepp1-2
+    "pr_input": (3.6, 10, 24),      # xrepi1-2
+    "pr_sink": (1, 10),             # xdiodei, xsinki
     # vref_div
     "div_segment": (0.5, 62, 0),    # xupper1-8, xlower1-8: w, l, bends
     "div_filter": (52, 52),
@@ -688,19 +690,23 @@ def draw_bias(layout, name="bias_core", labelled=False):
     # tenfold mirror: input diodes in the two middle rows, sinks beside them
     outer = unit_row("nmos", wu, lu, ["mid"] * 6, "gate", "VSS")
     inner = unit_row("nmos", wu, lu, ["mid", "mid", "gate", "mid", "mid"], "gate", "VSS")
-    rows.row([RowGroup("VSS", [outer])])
+    rows.row([RowGroup("VSS", [RowDevice("nmos", wu, lu, ("drain5", "VSS"), "gate"), outer,
+                            RowDevice("nmos", wu, lu, ("VSS", "drain6"), "gate")])])
     rows.row([RowGroup("VSS", [RowDevice("nmos", wu, lu, ("drain1", "VSS"), "gate"), inner,
                             RowDevice("nmos", wu, lu, ("VSS", "drain2"), "gate")])], extra=("IBIAS",))
     rows.row([RowGroup("VSS", [RowDevice("nmos", wu, lu, ("drain3", "VSS"), "gate"), inner,
                             RowDevice("nmos", wu, lu, ("VSS", "drain4"), "gate")])])
-    rows.row([RowGroup("VSS", [outer])])
+    rows.row([RowGroup("VSS", [RowDevice("nmos", wu, lu, ("drain7", "VSS"), "gate"), outer,
+                            RowDevice("nmos", wu, lu, ("VSS", "drain8"), "gate")])])
 
     # cascodes on one ibias gate line, one finger per mirror unit
     half = unit_row("nmos", wm, lm, ["VBP"] * 10, "IBIAS", "mid")
     rows.row([RowGroup("VSS", [half, unit_row("nmos", wi, li, ["IBIAS", "IBIAS"], "IBIAS", "gate")])])
     rows.row([RowGroup("VSS", [half] + [RowDevice("nmos", wc, lc, (drain, out), "IBIAS")
                                      for drain, out in (("drain1", "IEA1"), ("drain2", "IEA2"),
-                                                        ("drain3", "IPR"), ("drain4", "svbias"))]
+                                                        ("drain3", "IPR"), ("drain4", "svbias"),
+                                                        ("drain5", "IVGA"), ("drain6", "IENV"),
+                                                        ("drain7", "ILP"), ("drain8", "ICMP"))]
                     + [RowDevice("nmos", wl, ll, ("svmirror", "VSS", "VBN"), "svmirror")])])
 
     # replica drain servo on vddh
@@ -717,7 +723,8 @@ def draw_bias(layout, name="bias_core", labelled=False):
     cap_tabs(cell, rows, small, x_cap, 1.0, "IBIAS", "VSS")
     cap_tabs(cell, rows, big, x_cap, small + 3.0, "VBN", "VSS")
     top_edge = small + big + 4.0
-    pins = rows.finish(["IBIAS", "VBN", "VBP", "IEA1", "IEA2", "IPR", "VREF", "SENSE", "VDDH", "VSS"], top_edge)
+    pins = rows.finish(["IBIAS", "VBN", "VBP", "IEA1", "IEA2", "IPR", "IVGA", "IENV", "ILP", "ICMP", "VREF", "SENSE",
+                        "VDDH", "VSS"], top_edge)
     if labelled:
         label_pins(cell, pins)
     return cell, pins
@@ -728,13 +735,16 @@ def draw_pr_bias(layout, name="pr_bias", labelled=False):
     wi, li = finger_size("pr_in")
     ws, ls = finger_size("pr_source")
     wr, lr = finger_size("pr_replica")
+    wq, lq = finger_size("pr_input")
+    wk, lk = PERIPHERY_SIZES["pr_sink"]
     sources = PERIPHERY_SIZES["pr_source"][2]
     rows = DeviceRows(cell)
 
-    # replica pairs on vbn and vbp
+    # replica pairs on vbn and vbp, sink of the input side
     rows.row([RowGroup("vss", [
         unit_row("nmos", wr, lr, ["vprn"] * 4 + ["vbn"] * 4, "vprn", "midn"),
         unit_row("nmos", wr, lr, ["vprp"] * 4 + ["vbp"] * 4, "vprp", "midp"),
+        RowDevice("nmos", wk, lk, ("sinki", "vss", "vpr"), "sinki"),
     ])])
 
     # ipr mirror, the two five-finger sources at its ends
@@ -742,9 +752,15 @@ def draw_pr_bias(layout, name="pr_bias", labelled=False):
         return RowDevice("pmos", ws, ls, tuple([net, "vdd"] * ((sources + 1) // 2))[:sources + 1], "ipr")
     inputs = PERIPHERY_SIZES["pr_in"][2] // 2
     rows.row([RowGroup("vdd", [source("vprn"), unit_row("pmos", wi, li, ["ipr"] * inputs, "ipr", "vdd"),
-                            source("vprp")], True)])
+                            source("vprp"), source("sinki")], True)])
 
-    pins = rows.finish(["vbn", "vbp", "vprn", "vprp", "ipr", "vdd", "vss"])
+    # input-side replica pair, folded into rows in the midi well
+    fingers = PERIPHERY_SIZES["pr_input"][2]
+    per_row = 8
+    for _ in range(fingers // per_row):
+        rows.row([RowGroup("midi", [unit_row("pmos", wq, lq, ["vref", "vpr"] * (per_row // 2), "vpr", "midi")], True)])
+
+    pins = rows.finish(["vbn", "vbp", "vref", "vprn", "vprp", "vpr", "ipr", "vdd", "vss"])
     if labelled:
         label_pins(cell, pins)
     return cell, pins
@@ -1452,6 +1468,10 @@ CHANNEL_ROWS = [
     (("VREF",), CHANNEL_ROW),
     (("IEA1",), CHANNEL_ROW),
     (("IEA2",), CHANNEL_ROW),
+    (("IVGA",), CHANNEL_ROW),
+    (("IENV",), CHANNEL_ROW),
+    (("ILP",), CHANNEL_ROW),
+    (("ICMP",), CHANNEL_ROW),
     (("OUTP", "OUTN"), CHANNEL_ROW),
     (("FBP", "FBN"), CHANNEL_ROW),
     (("NWEP", "NWEN"), CHANNEL_ROW),
@@ -1533,7 +1553,7 @@ def pins_of(pins, net):
 
 
 def draw_preamp_open(layout):
-    """The whole amplifier with both loops brought out: placement, wiring and the 17 pin labels."""
+    """The whole amplifier with both loops brought out: placement, wiring and the 26 pin labels."""
     cell = layout.create_cell("preamp_open")
     labels = []
 
@@ -1690,7 +1710,8 @@ def draw_preamp_open(layout):
     channel.finish()
 
     # pins
-    for net in ("OUTP", "OUTN", "FBP", "FBN", "NWP", "NWN", "NWEP", "NWEN", "DRAIN", "SENSE", "IBIAS", "VPR", "VDD", "VDDH", "VSS"):
+    for net in ("OUTP", "OUTN", "FBP", "FBN", "NWP", "NWN", "NWEP", "NWEN", "DRAIN", "SENSE", "IBIAS", "VPR", "VDD", "VDDH",
+                "VSS", "RST", "IVGA", "IENV", "ILP", "ICMP", "GNP", "GPP", "GNN", "GPN"):
         if net in channel.spans:
             row = channel.row(net)
             length = min(1.0, row.width())

@@ -16,7 +16,7 @@ module preamp_model(INP, INN, OUTP, OUTN, VDD, VSS);
 
     // drawn values, not fitted: each pin's capacitors and its pseudo-resistor at tt
     parameter real input_cap = 5e-12 from [0:inf);
-    parameter real input_res = 1.4e10 from (0:inf);
+    parameter real input_res = 2.8e8 from (0:inf);
 
     real supply, signal, common, tau_high, tau_low;
 

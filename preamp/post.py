@@ -17,7 +17,7 @@ CENTRE = 200e3
 BAND = (175e3, 225e3)
 CORE_CURRENT = 2.5e-6
 OPERATING_POINT = ["vdd_v", "vddh_v", "vbn", "vbp", "gn_p", "gp_p", "gn_n", "gp_n",
-                   "nw_p", "nw_n", "drain", "vref"]
+                   "nw_p", "nw_n", "drain", "vref", "inp_v", "inn_v", "vpr_v"]
 OUTPUTS = {"p": "outp", "n": "outn"}
 
 
@@ -43,8 +43,12 @@ def pin_transfer(folder, name="ac.txt"):
 
 
 def ac(folder):
-    checked_point(folder)
-    return ac_figures(folder)
+    point = checked_point(folder)
+    figures = ac_figures(folder)
+    figures["input_dc_mv"] = measure.worst((abs(point["inp_v"] - point["vref"]), abs(point["inn_v"] - point["vref"])),
+                                           lowest=False) * 1e3
+    figures["vpr_v"] = point["vpr_v"]
+    return figures
 
 
 def ac_figures(folder):

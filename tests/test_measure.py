@@ -135,7 +135,6 @@ def test_loop_gain_from_an_ideal_driver():
     assert not np.allclose(measure.loop_gain(-1 / (1 - loop), -np.ones_like(loop)), loop)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_double_injection_on_a_simulated_loop(tmp_path):
     shutil.copy(CASES / "loop_three_pole.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "loop_three_pole.sp"], cwd=tmp_path, check=True, capture_output=True)
@@ -180,7 +179,8 @@ def test_mean_power():
 
 def nominal_point(**changes):
     point = {"vbn": 0.18, "vbp": 0.5, "gn_p": 0.1805, "gp_p": 0.4995, "gn_n": 0.18, "gp_n": 0.5,
-             "nw_p": 0.7, "nw_n": 0.71, "drain": 0.402, "vref": 0.4, "icore_p": 2.5e-6, "icore_n": 2.4e-6}
+             "nw_p": 0.7, "nw_n": 0.71, "drain": 0.402, "vref": 0.4, "inp_v": 0.401, "inn_v": 0.399, "vpr_v": 0.13,
+             "icore_p": 2.5e-6, "icore_n": 2.4e-6}
     point.update(changes)
     return point
 

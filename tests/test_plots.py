@@ -258,8 +258,6 @@ def text_of(chunk, kind):
 
 
 def test_every_figure_is_drawn(tmp_path):
-    # drawing needs matplotlib, which the datasheet target installs and CI does not
-    pytest.importorskip("matplotlib")
     runs = write_runs(tmp_path / "runs")
     packet = write_packet(tmp_path / "packet")
     assert plots.main([str(runs), str(packet), str(tmp_path / "doc")]) == 0

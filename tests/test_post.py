@@ -39,6 +39,16 @@ def test_ac_figures(tmp_path, capsys):
     assert figures["f_lower_hz"] == pytest.approx(100, rel=0.02)
 
 
+@pytest.mark.parametrize("inp, inn", [(0.43, 0.39), (0.39, 0.43), (0.37, 0.41)])
+def test_input_dc_is_the_pin_farther_from_vref(tmp_path, capsys, inp, inn):
+    write_point(tmp_path, inp_v=inp, inn_v=inn)
+    write_ac(tmp_path)
+    code, figures, _ = run("ac", tmp_path, capsys)
+    assert code == 0
+    assert figures["input_dc_mv"] == pytest.approx(max(abs(inp - 0.4), abs(inn - 0.4)) * 1e3, abs=1e-6)
+    assert figures["vpr_v"] == pytest.approx(0.13)
+
+
 def test_no_figure_when_the_operating_point_is_off(tmp_path, capsys):
     write_point(tmp_path, gp_p=0.51)
     write_ac(tmp_path)

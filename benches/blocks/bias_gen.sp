@@ -11,7 +11,7 @@ viea2 iea2 0 0.6
 vipr ipr 0 0.6
 
 * servo input joined to the replica drain, as at the top level
-xbias ibias vbn vbp iea1 iea2 ipr vref drain drain vdd vddh 0 bias_gen
+xbias ibias vbn vbp iea1 iea2 ipr ivga ienv ilp icmp vref drain drain vdd vddh 0 bias_gen
 
 .control
 op

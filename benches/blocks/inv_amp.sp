@@ -10,9 +10,8 @@ vnw nw 0 {vdd-0.1}
 vvddh vddh 0 {vddh}
 vref ref 0 {vdd/2}
 ibias vdd ibias 100n
-xbias ibias vbn vbp vddh vddh ipr ref drain drain vdd vddh 0 bias_gen
-xprbias vbn vbp vprn vprp ipr vdd 0 pr_bias
-vpr vpr 0 0.25
+xbias ibias vbn vbp vddh vddh ipr vdd vdd vdd vdd ref drain drain vdd vddh 0 bias_gen
+xprbias vbn vbp ref vprn vprp vpr ipr vdd 0 pr_bias
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 

@@ -29,7 +29,7 @@ up.
  IBIAS o-- bias_gen: tenfold mirror, PMOS replica, NMOS replica with   --> VBN VBP IEA1 IEA2 IPR
            its drain servo on VDDH (4 pF on VBN), sinks
            pr_bias: replica pairs for the gate pseudo-resistors        --> VPRN VPRP
- VPR   o-- gates of the input pseudo-resistors
+ VPR   o-- gate node of the input pseudo-resistors' replica (in pr_bias)
  VDD   o-- vref_div: two rhigh strings                                  --> VREF = VDD/2
  VDD, VDDH o-- por: rhigh and cmim delay, inverter chain                 --> RST, RSTB
 ```
@@ -119,11 +119,11 @@ core row and its buses are mirror images about the axis.
 | VDDH | supply | 1.08 to 1.32 V | error amplifiers |
 | VSS | supply | 0 V | ground and substrate |
 | IBIAS | in | 100 nA into the pin | reference for the tenfold mirror |
-| VPR | in | one fixed value, 0.24 to 0.26 V | gate of the input pseudo-resistors, gate leakage only |
+| VPR | in/out | 0.03 to 0.25 V over the corners when left open | gate node of the input pseudo-resistors' own replica |
 
-IBIAS and VPR keep one value at every corner and sample, because there is no
-trim. The VPR range and its reasons are in `doc/design_notes.rst` (Input
-pseudo-resistors on the VPR pin).
+IBIAS keeps one value at every corner and sample, because there is no trim.
+VPR is best left open or decoupled, and the datasheet says what observing or
+overdriving it does.
 
 ## Use
 
