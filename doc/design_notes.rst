@@ -633,3 +633,79 @@ Wells at VDD 0.84 V with VDDH 1.08 V
 The table is from ``make crossings`` with the input replica, on the
 schematic. It took 2 min 3 s on 8 cores: 27 s for the 30 block runs, one at a
 time, and 97 s for the 36 amplifier runs, two at a time.
+
+Receiver chain
+--------------
+
+The chain was first run as a whole with ``signoff run signoff/receiver.toml``
+on a copy of this revision (spec check 636 s on 8 cores). The rows threshold,
+hysteresis, release, burst_tt, quiet_start and power_48 were met. The figures
+of the block entries below are from each block's own bench on the schematic.
+
+Output common mode of a diode-loaded VGA stage
+   A weak-inversion PMOS diode load put the stage output at 0.39 V at
+   slow_cold and 0.63 V at fast_hot, and an NMOS diode load at 0.09 to
+   0.28 V, so neither fits the detector's 0.30 to 0.55 V window. The loads
+   now run from a rail held by a follower of the same unit density on a rhigh
+   divider at 5/12 of VDD, which gives 0.32 to 0.37 V (vga block bench).
+
+VGA mirror diode out of saturation
+   A 2.5 nA finger as the NMOS mirror diode sat at 23 mV at fast_hot, the
+   tails ran 20 % above the load rail and the gain at 48 dB fell to -52 dB.
+   Every NMOS unit is one long 0.3/10 um device at 25 nA.
+
+Clamped gates of an off VGA stage
+   Clamping the input gates of every stage that is off put the whole
+   coupling capacitor of the next stage on the selected output, and the
+   12 dB setting gave 10.46 dB with a 407 kHz edge (tt). The gates of an off
+   stage stay on their pseudo-resistors and are clamped only during the
+   reset and the hold after a GAIN edge.
+
+VGA common-mode gain at fast_hot
+   With the tail at 0.09 V at fast_hot the 12 dB setting had -2.0 dB of
+   common-mode gain. A third of each load divider now goes to the other
+   drain, so the load gate sees half of a common-mode swing and a quarter of
+   a differential one (-4.2 dB in the block bench, -11.8 dB in the receiver
+   at fast_hot).
+
+VGA gain at fast_hot, attempt 1
+   In the receiver the VGA gives 1.59 dB below 24 dB and 1.55 dB below 36 dB
+   at fast_hot, against 1.5 dB (vga bench, ``signoff run`` on a copy of this
+   revision, preamplifier extracted). Each stage loses about 0.4 dB there,
+   because the NMOS and PMOS slope factors that set the stage gain beside the
+   capacitor ratio move apart at ff and 70 C. A divider ratio a few percent
+   higher would centre the spread. The row stays in signoff/pending.
+
+Receiver operating point at slow_cold
+   At slow_cold with all four stages on, the vga bench's operating point came
+   out with the reset asserted and both preamplifier outputs 378 mV from
+   mid-rail, and the bench's check refused it. The other settings at
+   slow_cold converged normally. The cause was not found in this revision.
+
+Timestep too small on IBIAS
+   The burst transient at slow_cold (at 2.3 ms) and the gain-step transient
+   at tt stopped with timestep too small on node ibias. Both carry the
+   comparator, whose regenerative nodes have no capacitance of their own in
+   the schematic. Not mended in this revision.
+
+Envelope gate bias and limiter
+   A first detector biased its gates through 8 Mohm of rhigh under one shared
+   limiter and gave an 11.2 mV step at tt. The resistor's own capacitance cut
+   the coupling to 0.65 and the shared limiter degenerated the pair. PMOS
+   gate resistors on a current replica and one limiter of three units per
+   input unit give 25.5 to 29.1 mV over the corners and clamp at 40 to 49 mV
+   (envelope block bench).
+
+Noise shifts the idle envelope
+   A seeded 45 mV rms of white noise on VP - VN raises ENVF - REFF by 4.8 to
+   6.7 mV with no signal (envelope block bench), because the detector
+   rectifies noise as it rectifies the carrier. The comparator releases at
+   3.0 to 6.7 mV over the corners and samples (threshold bench), so in noise
+   DOUT may not fall after a burst. Transients carry no device noise, so no
+   row shows it, and it stands in signoff/pending.
+
+Replica of the detector
+   The detector is AC coupled, so its replica is an identical pair whose
+   gates sit on the same bias as the detector's gates, not a pair fed by the
+   common mode of VP and VN. Coupling a replica to both inputs would have
+   added about 0.5 pF to each, against 0.1 pF.

@@ -7,7 +7,9 @@ below is kept with the failing case, its severity, the fix taken into the
 design, and the bench, row or test that covers it. No requirement was eased.
 Findings R1 to R11 concern the first circuit. S1 and S2 were found on it
 later. L1 to L8 come from a second review, of the replica, the layout, the
-model and the packet, made on the circuit as built.
+model and the packet, made on the circuit as built. V1 to V10 come from a
+review of the receiver chain after the preamplifier was drawn, modelled and
+signed off.
 
 .. list-table::
    :header-rows: 1
@@ -213,3 +215,87 @@ model and the packet, made on the circuit as built.
        run time is recorded in the datasheet, and the sizing tests in
        ``tests/test_packet.py`` (held Gaussian samples of the computed sigma
        show the wanted density at 200 kHz, and a factor of 2 is caught).
+   * - V1
+     - No fixed VPR survives a pad's leakage: at 0.25 V the input pseudo-
+       resistor is 971 Gohm at slow_cold, and 1 pA out of INP puts it
+       0.40 V below VREF.
+     - serious
+     - The input pseudo-resistors are biased from a replica pair of their
+       own on VREF at 2.5 nA, and its gate node is the VPR pin, which may
+       be left open.
+     - Row input_dc (inputs within 50 mV of VREF under 1 pA at 0 C to 10
+       pA at 70 C of either sign) in ``signoff/preamp.toml`` at every
+       corner, and the crossings.
+   * - V2
+     - DOUT cannot fall within 1 ms after an overload, a gain change or
+       power-up: the filter slews, a clipping stage rectifies its gate
+       swing, and a stage switched off loses its gate bias.
+     - serious
+     - The detector's excursion is clamped by limiters to 40 to 49 mV,
+       the filter is a passive RC near 2.5 kHz, and the VGA holds the
+       loads of unused stages and every stage during the reset and for
+       about 50 us after a GAIN edge.
+     - Rows burst_fall, quiet_start (5 samples) and gain_change at every
+       corner in ``signoff/receiver.toml``. The overload rows are pending
+       (signoff/pending, receiver_overload).
+   * - V3
+     - Under the ripple case a 1 reads only 1.37 times a 0 at the
+       detector, and VGA mismatch turns the common-mode spur into signal.
+     - serious
+     - Every VGA stage is a differential pair with a tail. The ripple
+       rows and the tolerated ripple are not built in this revision.
+     - Row vga_common_gain at every setting and corner. The ripple bench
+       (benches/receiver/ripple.sp) and its measurement exist, and its
+       rows are pending (signoff/pending, receiver_ripple).
+   * - V4
+     - A 120 kHz noise bandwidth cannot be reached with first-order
+       stages, and it does not set the error rate.
+     - serious
+     - No noise-bandwidth budget. Each stage's upper edge stays at 500
+       kHz or more, and the error rate is left to the packet through the
+       chain model.
+     - Row vga_stage_edge at every corner. The chain packet is part of
+       the chain model, pending (signoff/pending, chain_packet).
+   * - V5
+     - About 67 dB of gain behind the gate nodes oscillates through a few
+       fF of coupling.
+     - serious
+     - A budget of 0.1 fF from every net of the back end into GNP, GPP,
+       GNN, GPN, INP and INN, placed in ``circuits/receiver.spice`` as
+       capacitors whose polarity coupling_sign picks, until the chain is
+       drawn.
+     - Rows burst_edges and gain_change run with the budget in place
+       (coupling_sign of 1). The extracted coupling and the drawn quiet
+       row belong to the drawn chain, pending (signoff/pending,
+       receiver_drawn).
+   * - V6
+     - A clipping burst at 48 dB takes two to three times the steps of a
+       clean one.
+     - minor
+     - Bursts of 2 ms with a 1.5 ms tail and a 0.25 us step cap.
+     - The CI time in the README.
+   * - V7
+     - The VGA's 1.6 uW is short by 10 to 25 %.
+     - minor
+     - The VGA's budget is 2.0 uW at 48 dB, and the receiver's 8.5 uW.
+     - Row power_48 at tt, with the other settings printed.
+   * - V8
+     - The VGA's noise belongs in the model.
+     - minor
+     - The VGA's first stage is two stage instances in parallel to lower
+       its noise. The chain model carries it once built.
+     - Pending with the chain model (signoff/pending, chain_model).
+   * - V9
+     - The detector's output step at 70 uV is 16 to 37 mV and the
+       threshold window at 70 C is 7 to 10 mV.
+     - minor
+     - Threshold, spread and hysteresis are one budget. The comparator
+       sets its trips by unit counts in a ratio mirror.
+     - Rows threshold, release and hysteresis with 10 mismatch samples at
+       every corner.
+   * - V10
+     - DOUT timing near the threshold moves about 17 us per mV.
+     - minor
+     - The model is to be compared at a strong burst or on the envelope
+       level.
+     - Pending with the chain model (signoff/pending, chain_model).
