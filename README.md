@@ -1,5 +1,56 @@
 # narrowband-piezo-preamp
 
+A 200 kHz receiver IP for a floating piezo transducer on an underwater
+sensor-node chip in IHP SG13G2. A preamplifier with a gain near 19.3 dB reads
+the transducer, and a chain behind it (a gain-switched VGA, an envelope
+detector with its filter and a hysteresis comparator) turns a 70 uV burst at
+the pins into one bit stream on DOUT for the node's controller, with no trim.
+The preamplifier is drawn, extracted and signed off. The chain is on
+transistors as schematics and is not drawn yet.
+
+```
+ INP, INN o--[preamp]--OUTP, OUTN--+--[vga: 1 to 4 stages of 12 dB]--VP, VN--[envelope + replica]--ENV, REF--[lowpass]--ENVF, REFF--[comparator]--o DOUT
+                                   |        ^ GAIN1..0, RST                                                                          (VDD logic, 20 fF)
+                                   +--o OUTP, OUTN (2 pF each, kept as pins)
+ IBIAS o--[bias_gen: tenfold mirror, unit sinks IVGA, IENV, ILP, ICMP for the chain]
+ VPR   o--[replica of the input pseudo-resistors]
+```
+
+## Receiver
+
+| Block | File | Contents |
+|---|---|---|
+| `vga` | circuits/vga.spice | four AC-coupled stages, each an NMOS pair into PMOS loads whose gates see a quarter of the drain swing through a MIM divider, so the gain is a capacitor ratio; unused stages switched off, their loads held, every stage held during the reset and for 30 to 50 us after a GAIN edge |
+| `envelope` | circuits/envelope.spice | AC-coupled PMOS detector pair into logarithmic NMOS loads, an identical idle replica, limiters that clamp ENV - REF to 40 to 49 mV |
+| `lowpass` | circuits/lowpass.spice | passive rhigh and cap_cmim filter near 2.1 kHz on both ENV and REF |
+| `comparator` | circuits/comparator.spice | NMOS pair behind PMOS level shifters on VDDH, trips set by unit counts in a ratio mirror, a steered unit for the hysteresis, DOUT at VDD held low during the reset |
+| `receiver` | circuits/receiver.spice | `preamp_open` with its straps and the chain, with the chain's estimated wire loads and the 0.1 fF coupling budget into the gate nodes and inputs |
+
+Rows of `signoff/receiver.toml` from `signoff run` on a copy of revision
+18d756b (schematic chain behind the extracted preamplifier; the threshold
+bench runs the detector, filter and comparator alone):
+
+| Row | Limit | tt | Worst, where | Status |
+|---|---|---|---|---|
+| vga_gain (each setting) | within 1.5 dB | 0.97 dB | 1.59 dB, fast_hot, 24 dB | pending |
+| vga_stage_edge | at least 500 kHz | 640 kHz | 594 kHz, fast_hot; no figure at slow_cold | pending |
+| vga_common_gain | at most 0 dB | -8.8 dB | -5.9 dB, slow_cold, 36 dB | pending (slow_cold at 48 dB) |
+| threshold (10 samples) | 4 to 12 mV | 6.5 to 9.4 mV | 5.7 to 10.5 mV | met |
+| release (10 samples) | at least 3 mV | 3.34 mV | 3.05 mV, slow_cold | met |
+| hysteresis (10 samples) | at least 1 mV | 3.15 mV | 2.65 mV, slow_cold | met |
+| burst_tt | DOUT rise within 2 ms | met | tt only | met |
+| burst_rise, burst_fall, burst_edges | within the burst, within 1 ms, 2 edges | met | slow_cold transient stops | pending |
+| quiet_start (5 samples) | DOUT quiet 1 ms after release | met | met | met |
+| gain_change | no DOUT edge after 1 ms | | transient stops at tt | pending |
+| power_48 | at most 8.5 uW at tt | 7.67 uW | tt only | met |
+
+The power at 12, 24 and 36 dB is 6.95, 7.19 and 7.43 uW at tt. The open
+rows and the parts not built yet (overload and ripple rows, the chain model
+and packet, the drawn chain) stand in `signoff/pending` with their reasons,
+and the attempts are in `doc/design_notes.rst`.
+
+## Preamplifier
+
 A 200 kHz preamplifier IP for a floating piezo transducer on an underwater
 sensor-node chip in IHP SG13G2. Two capacitive-feedback amplifiers, one on each
 transducer terminal, give a differential gain near 19.3 dB. Each amplifier core
@@ -61,8 +112,8 @@ model with noise sized from the extracted amplifier's .noise. The datasheet
 (`doc/datasheet.rst`) gives the same rows with their plots. The corners are
 tt (0.8 V, 1.2 V, 27 C), slow_cold (ss, 0.76 V, 1.08 V, 0 C, passives wcs) and
 fast_hot (ff, 0.84 V, 1.32 V, 70 C, passives bcs). For a row with samples, tt
-gives the worst sample at tt. `signoff/pending`, which CI prints, is empty:
-every row of the specification is met.
+gives the worst sample at tt. `signoff/pending`, which CI prints, holds no
+row of the preamplifier: every row of the specification is met.
 
 | Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
@@ -88,6 +139,7 @@ every row of the specification is met.
 | supply_step_offset (own row) | at most 15 mV | 0.074 mV | 0.207 mV, fast_hot | extracted | met |
 | pm_servo_loop (own row) | at least 50 deg | 67.3 deg | 67.3 deg, tt | extracted | met |
 | servo_settled (own row) | at most 20 mV | 5.65 mV | 5.65 mV, tt | extracted | met |
+| input_dc (own row, either leakage sign) | at most 50 mV | 0.71 mV | 2.25 mV, fast_hot | extracted, `signoff run` of 9c31462 | met |
 
 Under the 20 mV square ripple each output carries a 15.4 to 17.5 mV spur at
 200 kHz, which the floating transducer leaves as common mode; the differential
@@ -120,6 +172,8 @@ core row and its buses are mirror images about the axis.
 | VSS | supply | 0 V | ground and substrate |
 | IBIAS | in | 100 nA into the pin | reference for the tenfold mirror |
 | VPR | in/out | 0.03 to 0.25 V over the corners when left open | gate node of the input pseudo-resistors' own replica |
+| GAIN0, GAIN1 | in | VDD logic, static | 00 = 12 dB, 01 = 24 dB, 10 = 36 dB, 11 = 48 dB |
+| DOUT | out | VDD logic, into 20 fF | high while a burst is detected |
 
 IBIAS keeps one value at every corner and sample, because there is no trim.
 VPR is best left open or decoupled, and the datasheet says what observing or
@@ -153,10 +207,13 @@ installed on the machines that build the project. Only its last line,
 verdict is `SIGNOFF OPEN`, and CI passes on that. Both configurations now end
 in `SIGNOFF PASS`.
 
-CI installs numpy, pytest and klayout from PyPI, and `make` and `patch` from
+CI installs numpy, pytest, klayout and matplotlib from PyPI, and `make` and `patch` from
 Debian where they are missing, and needs ngspice, OpenVAF and signoff on the
-machine. A whole CI run took 19 min 41 s on 8 cores, on a clean clone of
-revision 7059607, most of it in the 90 psrr runs and the 39 startup and 30
+machine. The receiver's configuration adds about 12 min on 8 cores (its spec check
+took 636 s on a copy of 18d756b), most of it in the three burst transients,
+each about 20,000 steps at a 0.25 us cap behind the extracted preamplifier.
+That takes CI past its 30 minute aim. A whole CI run of the preamplifier alone
+took 19 min 41 s on 8 cores, on a clean clone of revision 7059607, most of it in the 90 psrr runs and the 39 startup and 30
 ripple transients on the extracted netlist. The packet's transient took 208 s
 of that run on one core, and the model bench, with its fault, runs at every
 corner.
