@@ -4,13 +4,12 @@ Usage: python3 -m preamp.chain BENCH [FOLDER]
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, post, spice
+from . import measure, post
 from .measure import MeasureError
 
 CENTRE = 200e3
@@ -238,17 +237,7 @@ BENCHES = {function.__name__: function for function in
 
 
 def main(arguments):
-    if not arguments or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m preamp.chain {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[arguments[0]](folder)
-    except MeasureError as error:
-        print(f"{arguments[0]}: no figure, {error}", file=sys.stderr)
-        return 1
-    spice.print_figures(figures)
-    return 0
+    return post.run_post("preamp.chain", BENCHES, arguments)
 
 
 if __name__ == "__main__":

@@ -218,18 +218,23 @@ BENCHES = {function.__name__: function for function in
            (ac, noise, psrr, startup, supply_step, cap_loop, bulk_loop, servo_loop, power, burst, ripple)}
 
 
-def main(arguments):
-    if not arguments or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m preamp.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+def run_post(module, benches, arguments):
+    """Run one bench's figures on a run folder ($SIGNOFF_DIR by default) and print them."""
+    if not arguments or arguments[0] not in benches:
+        print(f"usage: python3 -m {module} {{{'|'.join(benches)}}} [FOLDER]", file=sys.stderr)
         return 2
     folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[arguments[0]](folder)
+        figures = benches[arguments[0]](folder)
     except MeasureError as error:
         print(f"{arguments[0]}: no figure, {error}", file=sys.stderr)
         return 1
     spice.print_figures(figures)
     return 0
+
+
+def main(arguments):
+    return run_post("preamp.post", BENCHES, arguments)
 
 
 if __name__ == "__main__":

@@ -243,13 +243,17 @@ def test_power_sums_both_supplies(tmp_path, capsys):
     assert figures["power_vddh_uw"] == pytest.approx(0.12, abs=1e-6)
 
 
-def test_ripple_run_cut_short_gives_no_figure(tmp_path, capsys):
-    write_op(tmp_path)
+def write_chain_gain(folder, gain=250.0):
     frequency = np.logspace(2, 7, 201)
     vin = np.full(len(frequency), 1e-3 + 0j)
-    vout = vin * 250.0
-    write_table(tmp_path / "gain.txt", {"frequency": frequency, "re_vin": vin.real, "im_vin": vin.imag,
-                                        "re_vout": vout.real, "im_vout": vout.imag})
+    vout = vin * gain
+    write_table(folder / "gain.txt", {"frequency": frequency, "re_vin": vin.real, "im_vin": vin.imag,
+                                      "re_vout": vout.real, "im_vout": vout.imag})
+
+
+def test_ripple_run_cut_short_gives_no_figure(tmp_path, capsys):
+    write_op(tmp_path)
+    write_chain_gain(tmp_path)
     time = np.linspace(0, 400e-6, 40001)
     write_table(tmp_path / "ripple.txt", {"time": time, "vdd_v": np.full_like(time, VDD),
                                           "dout": logic(time, [(300e-6, 310e-6)]),
@@ -264,11 +268,7 @@ def test_ripple_run_cut_short_gives_no_figure(tmp_path, capsys):
 @pytest.mark.parametrize("spans, quiet, detected", [([(1.3e-3, 1.9e-3)], 0, 1), ([(0.3e-3, 0.31e-3)], 2, 0)])
 def test_ripple_spur_is_referred_to_the_pins(tmp_path, capsys, spans, quiet, detected):
     write_op(tmp_path)
-    frequency = np.logspace(2, 7, 201)
-    vin = np.full(len(frequency), 1e-3 + 0j)
-    vout = vin * 250.0
-    write_table(tmp_path / "gain.txt", {"frequency": frequency, "re_vin": vin.real, "im_vin": vin.imag,
-                                        "re_vout": vout.real, "im_vout": vout.imag})
+    write_chain_gain(tmp_path)
     time = np.linspace(0, 2.2e-3, 88001)
     write_table(tmp_path / "ripple.txt", {"time": time, "vdd_v": np.full_like(time, VDD),
                                           "dout": logic(time, spans),
