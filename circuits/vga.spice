@@ -48,7 +48,7 @@ xcmp g late x vdd vss vga_xor2
 * An nmos pair into pmos loads whose gates see about a quarter of the differential drain
 * swing through a capacitive divider, so the gain is the inverse of the divider ratio. At dc each load is a diode through its pseudo-resistor, which holds the
 * differential dc gain near 1, so offsets are not amplified.
-.subckt vga_stage ip in op on vg vprg vprl ghold lhold en enb vbp vbn vcm vdd vss
+.subckt vga_stage ip in op on vg vprg vprl ghold lhold en enb vbp vbn vcm vdd vss rail=8.7u
 
 * input coupling and gate bias
 xcp gp ip cap_cmim w=14u l=14u
@@ -114,10 +114,10 @@ xln5 on lgn vl vl sg13_lv_pmos w=1u l=1u
 * output.
 xcdp lgp op cap_cmim w=7u l=7u
 xcxp lgp on cap_cmim w=4.3u l=4.3u
-xcrp lgp vl cap_cmim w=8.8u l=8.8u
+xcrp lgp vl cap_cmim w={rail} l={rail}
 xcdn lgn on cap_cmim w=7u l=7u
 xcxn lgn op cap_cmim w=4.3u l=4.3u
-xcrn lgn vl cap_cmim w=8.8u l=8.8u
+xcrn lgn vl cap_cmim w={rail} l={rail}
 xplp1 op vprl plp vss sg13_lv_nmos w=0.15u l=12u
 xplp2 plp vprl lgp vss sg13_lv_nmos w=0.15u l=12u
 xpln1 on vprl pln vss sg13_lv_nmos w=0.15u l=12u
@@ -212,9 +212,13 @@ xh4 h4b h4 VDD VSS vga_inv
 * stages
 * The first stage is two instances in parallel, which takes its input noise near 100 nV
 * for 0.24 uW more.
-xstage1a INP INN o1p o1n vg vprg vprl hold hold VDD VSS IB vbn vcm VDD VSS vga_stage
-xstage1b INP INN o1p o1n vg vprg vprl hold hold VDD VSS IB vbn vcm VDD VSS vga_stage
-xstage2 o1p o1n o2p o2n vg vprg vprl hold h2 sel1b sel1 IB vbn vcm VDD VSS vga_stage
+* The stage that drives VP and VN loses 1.0 to 1.7 dB into the detector's input (about
+* 0.1 pF and 0.1 uS a side at 200 kHz), the doubled first stage about half of that. The
+* first two stages therefore take a larger rail capacitor for about 0.65 dB more gain
+* each, which makes up that loss at every setting.
+xstage1a INP INN o1p o1n vg vprg vprl hold hold VDD VSS IB vbn vcm VDD VSS vga_stage rail=9.7u
+xstage1b INP INN o1p o1n vg vprg vprl hold hold VDD VSS IB vbn vcm VDD VSS vga_stage rail=9.7u
+xstage2 o1p o1n o2p o2n vg vprg vprl hold h2 sel1b sel1 IB vbn vcm VDD VSS vga_stage rail=9.7u
 xstage3 o2p o2n o3p o3n vg vprg vprl hold h3 GAIN1 en3b IB vbn vcm VDD VSS vga_stage
 xstage4 o3p o3n o4p o4n vg vprg vprl hold h4 sel4 sel4b IB vbn vcm VDD VSS vga_stage
 

@@ -16,6 +16,7 @@ CENTRE = 200e3
 STAGE_GAIN_DB = 12.0
 QUIET_AFTER = 1e-3
 SETTLE_AFTER = 2e-3
+DETECT_WITHIN = 0.5e-3
 OUTPUT_WINDOW = 20e-3
 STAGE_BAND = 10e6
 VGA_COMMON = (0.25, 0.6)
@@ -194,6 +195,12 @@ def vga_ac(folder):
     return figures
 
 
+def vga_loop(folder):
+    """Margin of the load-divider loop of one VGA stage, broken at both load gates at once."""
+    checked_point(folder)
+    return post.mode_margins(folder, "mhz", 1e6)
+
+
 def threshold(folder):
     """The envelope step that sets DOUT and the one that clears it, from a slow amplitude ramp."""
     table = measure.read_table(folder / "threshold.txt", ["time", "vdd_v", "dout", "difference", "ramp_start"])
@@ -222,10 +229,10 @@ def ripple(folder):
                                                        "burst_start"])
     start, stop = float(table["window_start"][0]), float(table["window_stop"][0])
     burst_start = float(table["burst_start"][0])
-    covers(table, burst_start + QUIET_AFTER, "1 ms into the burst")
+    covers(table, burst_start + DETECT_WITHIN, "0.5 ms into the burst")
     spur = measure.sine_amplitude(table["time"], table["vout"], CENTRE, start, stop)
     found = logic_edges(table)
-    rises = [at for at, sense in found if sense > 0 and at >= burst_start]
+    rises = [at for at, sense in found if sense > 0 and burst_start <= at <= burst_start + DETECT_WITHIN]
     return {"spur_in_uv": spur / gain * 1e6, "spur_mv": spur * 1e3,
             "quiet_edges": float(len([at for at, _ in found if at < burst_start])),
             "detected": 1.0 if rises else 0.0,
@@ -233,7 +240,7 @@ def ripple(folder):
 
 
 BENCHES = {function.__name__: function for function in
-           (burst, overload, quiet_start, gain_step, power, vga_ac, threshold, ripple)}
+           (burst, overload, quiet_start, gain_step, power, vga_ac, vga_loop, threshold, ripple)}
 
 
 def main(arguments):

@@ -166,13 +166,20 @@ def cap_loop(folder):
             "crossover_mhz": measure.worst((crossover for _, crossover in margins), lowest=False) / 1e6}
 
 
+def mode_margins(folder, unit, scale):
+    """Margins of a loop broken on both sides at once, in phase and in antiphase, and the worse of each."""
+    (common, common_crossover), (differential, differential_crossover) = loop_margins(
+        folder, "loop.txt", ("common", "differential"))
+    return {"pm_deg": measure.worst((common, differential)),
+            f"crossover_{unit}": measure.worst((common_crossover, differential_crossover), lowest=False) / scale,
+            "pm_common_deg": common, "pm_differential_deg": differential,
+            f"crossover_common_{unit}": common_crossover / scale,
+            f"crossover_differential_{unit}": differential_crossover / scale}
+
+
 def bulk_loop(folder):
     checked_point(folder)
-    margins = loop_margins(folder, "loop.txt", ("common", "differential"))
-    return {"pm_deg": measure.worst(margin for margin, _ in margins),
-            "crossover_khz": measure.worst((crossover for _, crossover in margins), lowest=False) / 1e3,
-            "pm_common_deg": margins[0][0], "pm_differential_deg": margins[1][0],
-            "crossover_common_khz": margins[0][1] / 1e3, "crossover_differential_khz": margins[1][1] / 1e3}
+    return mode_margins(folder, "khz", 1e3)
 
 
 def servo_loop(folder):

@@ -6,6 +6,7 @@ import pytest
 from preamp import chain
 from preamp.measure import MeasureError
 from test_measure import band_pass, write_table
+from test_post import loop_columns
 
 VDD = 0.8
 
@@ -254,7 +255,7 @@ def write_chain_gain(folder, gain=250.0):
 def test_ripple_run_cut_short_gives_no_figure(tmp_path, capsys):
     write_op(tmp_path)
     write_chain_gain(tmp_path)
-    time = np.linspace(0, 400e-6, 40001)
+    time = np.linspace(0, 700e-6, 70001)
     write_table(tmp_path / "ripple.txt", {"time": time, "vdd_v": np.full_like(time, VDD),
                                           "dout": logic(time, [(300e-6, 310e-6)]),
                                           "vout": 5e-3 * np.sin(2 * math.pi * 200e3 * time + 0.3),
@@ -262,10 +263,11 @@ def test_ripple_run_cut_short_gives_no_figure(tmp_path, capsys):
                                           "window_stop": np.full_like(time, 250e-6),
                                           "burst_start": np.full_like(time, 250e-6)})
     code, figures, error = run("ripple", tmp_path, capsys)
-    assert code == 1 and "before 1 ms into the burst" in error
+    assert code == 1 and "before 0.5 ms into the burst" in error
 
 
-@pytest.mark.parametrize("spans, quiet, detected", [([(1.3e-3, 1.9e-3)], 0, 1), ([(0.3e-3, 0.31e-3)], 2, 0)])
+@pytest.mark.parametrize("spans, quiet, detected", [([(1.3e-3, 1.9e-3)], 0, 1), ([(0.3e-3, 0.31e-3)], 2, 0),
+                                                    ([(1.6e-3, 1.9e-3)], 0, 0)])
 def test_ripple_spur_is_referred_to_the_pins(tmp_path, capsys, spans, quiet, detected):
     write_op(tmp_path)
     write_chain_gain(tmp_path)
@@ -308,3 +310,32 @@ def test_receiver_without_its_operating_point_gives_no_figure(tmp_path, capsys):
 
 def test_unknown_bench_is_refused(tmp_path):
     assert chain.main(["noise", str(tmp_path)]) == 2
+
+
+@pytest.mark.parametrize("order", [("common", "differential"), ("differential", "common")])
+def test_vga_loop_picks_the_worse_mode_in_megahertz(tmp_path, capsys, order):
+    write_op(tmp_path)
+    frequency = np.logspace(3, 9, 601)
+    wide = 2e6 / (1j * frequency) / (1 + 1j * frequency / 40e6)
+    tight = 5e6 / (1j * frequency) / (1 + 1j * frequency / 4e6)
+    write_table(tmp_path / "loop.txt", loop_columns(frequency, dict(zip(order, (wide, tight)))))
+    code, figures, _ = run("vga_loop", tmp_path, capsys)
+    assert code == 0
+    assert figures["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(figures["crossover_mhz"] / 4)), abs=0.5)
+    assert figures["pm_deg"] < 60 and 2.5 < figures["crossover_mhz"] < 5
+    assert figures[f"pm_{order[0]}_deg"] > 80
+
+
+def test_vga_loop_refuses_a_reset_operating_point(tmp_path, capsys):
+    write_op(tmp_path, rst=0.8)
+    frequency = np.logspace(3, 9, 61)
+    write_table(tmp_path / "loop.txt", loop_columns(frequency, {"common": 1e6 / (1j * frequency),
+                                                                "differential": 1e6 / (1j * frequency)}))
+    code, figures, error = run("vga_loop", tmp_path, capsys)
+    assert code == 1 and figures == {} and "reset is asserted" in error
+
+
+def test_vga_loop_without_its_table_gives_no_figure(tmp_path, capsys):
+    write_op(tmp_path)
+    code, figures, _ = run("vga_loop", tmp_path, capsys)
+    assert code == 1 and figures == {}

@@ -1,6 +1,7 @@
 vga block bench: gain steps, band, common mode, power, noise, gain change and overload
 .lib benches/blocks/corners.lib tt
 .include circuits/vga.spice
+.include circuits/envelope.spice
 .options method=gear reltol=1e-4
 .func bit0(c) {c - 2*floor(c/2)}
 .func bit1(c) {floor(c/2)}
@@ -35,11 +36,13 @@ vsensen inn innv 0
 
 xvga inpv innv vp vn gain0 gain1 rst ib vdd 0 vga
 
-* detector input and wire
-cvp vp 0 0.1p
-cvn vn 0 0.1p
-cwirep vp 0 5f
-cwiren vn 0 5f
+* detector and wire as in the receiver
+* The detector has its own supply and sink, so the power figures stay the VGA's.
+vddenv vddenv 0 pwl(0 {vdd*(1-supply_ramp)} 10u {vdd})
+iienv ienv 0 pwl(0 {25n*(1-supply_ramp)} 10u 25n)
+xenvelope vp vn env ref ienv vddenv 0 envelope
+cwirep vp 0 10f
+cwiren vn 0 10f
 
 .control
 let code = 0

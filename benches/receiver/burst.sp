@@ -3,37 +3,5 @@ burst: DOUT on a 200 kHz burst at the pins, at the gain code's setting
 .include benches/chain.spice
 .include circuits/receiver.spice
 .param pin_amplitude=70u burst_start=100u burst_length=2m tail=1.5m
-.csparam burst_from={burst_start}
-.csparam burst_to={burst_start + burst_length}
-.csparam stop_time={burst_start + burst_length + tail}
-.csparam target_amplitude={pin_amplitude}
-
-xsupplies vdd vddh ibias vpr supplies
-xfixture inp inn outp outn drive fixture
-xgain gain0 gain1 gain_levels
-* two sines of opposite sign make a burst of whole cycles
-vsig drive burst_mid dc 0 ac 1 sin(0 {pin_amplitude} 200k {burst_start})
-vstop burst_mid inn dc 0 sin(0 {-pin_amplitude} 200k {burst_start + burst_length})
-xdut inp inn outp outn vdd vddh 0 ibias vpr gain0 gain1 dout receiver coupling_sign={coupling_sign}
-xload dout dout_load
-
-.include benches/receiver/op.ctl
-
-.control
-* source amplitude for the pin amplitude at 200 kHz
-ac lin 1 200k 200k
-let pin_share = abs(v(inp) - v(inn))
-let amplitude = target_amplitude / pin_share
-alterparam pin_amplitude = $&amplitude
-reset
-save v(vdd) v(dout) v(outp) v(outn)
-tran 250n $&stop_time 0 250n
-let vdd_v = v(vdd)
-let dout = v(dout)
-let outp = v(outp)
-let outn = v(outn)
-let burst_start = vdd_v * 0 + burst_from
-let burst_stop = vdd_v * 0 + burst_to
-wrdata burst.txt vdd_v dout outp outn burst_start burst_stop
-.endc
+.include benches/receiver/burst.ctl
 .end

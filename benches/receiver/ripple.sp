@@ -2,7 +2,7 @@ ripple: DOUT under a 20 mV square ripple at 200 kHz on VDD, quiet, then a 70 uV 
 .include benches/fixture.spice
 .include benches/chain.spice
 .include circuits/receiver.spice
-.param pin_amplitude=70u burst_phase=0 quiet_length=0.8m burst_length=1.2m
+.param pin_amplitude=70u burst_phase=0 quiet_length=0.8m burst_length=0.6m
 .csparam burst_from={quiet_length}
 .csparam stop_at={quiet_length + burst_length}
 .csparam target_amplitude={pin_amplitude}
