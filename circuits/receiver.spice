@@ -1,19 +1,22 @@
 * receiver: the preamplifier and its detection chain
 
 .include circuits/preamp_open.spice
-.include circuits/vga.spice
+.include circuits/vga_open.spice
 .include circuits/envelope.spice
 .include circuits/lowpass.spice
 .include circuits/comparator.spice
 
-.subckt receiver INP INN OUTP OUTN VDD VDDH VSS IBIAS VPR GAIN0 GAIN1 DOUT coupling_sign=1
+* the output stage's load-divider loop is open between DIVP, DIVN and LOADP, LOADN for the loop
+* bench, and receiver closes it
+.subckt receiver_open INP INN OUTP OUTN VDD VDDH VSS IBIAS VPR GAIN0 GAIN1 DOUT DIVP DIVN LOADP LOADN
++ coupling_sign=1
 
 * preamplifier, loops closed as in preamp
 xpreamp INP INN OUTP OUTN OUTP OUTN NWP NWN NWP NWN DRAIN DRAIN VDD VDDH VSS IBIAS VPR
 + RST IVGA IENV ILP ICMP GNP GPP GNN GPN preamp_open
 
 * chain
-xvga OUTP OUTN VP VN GAIN0 GAIN1 RST IVGA VDD VSS vga
+xvga OUTP OUTN VP VN GAIN0 GAIN1 RST IVGA VDD VSS DIVP DIVN LOADP LOADN vga_open
 xenvelope VP VN ENV REF IENV VDD VSS envelope
 xlowpass ENV REF ENVF REFF ILP VDD VSS lowpass
 xcomparator ENVF REFF DOUT RST ICMP VDDH VDD VSS comparator
@@ -74,4 +77,9 @@ xcouple_env_gpn ENV GPN cparasitic c={antiphase}
 xcouple_envf_gpn ENVF GPN cparasitic c={antiphase}
 xcouple_dout_gpn DOUT GPN cparasitic c={antiphase}
 
+.ends receiver_open
+
+.subckt receiver INP INN OUTP OUTN VDD VDDH VSS IBIAS VPR GAIN0 GAIN1 DOUT coupling_sign=1
+xopen INP INN OUTP OUTN VDD VDDH VSS IBIAS VPR GAIN0 GAIN1 DOUT DIVP DIVN DIVP DIVN receiver_open
++ coupling_sign={coupling_sign}
 .ends receiver

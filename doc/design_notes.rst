@@ -668,25 +668,95 @@ VGA common-mode gain at fast_hot
    a differential one (-4.2 dB in the block bench, -11.8 dB in the receiver
    at fast_hot).
 
-VGA gain at fast_hot, attempt 1
-   In the receiver the VGA gives 1.59 dB below 24 dB and 1.55 dB below 36 dB
-   at fast_hot, against 1.5 dB (vga bench, ``signoff run`` on a copy of this
-   revision, preamplifier extracted). Each stage loses about 0.4 dB there,
-   because the NMOS and PMOS slope factors that set the stage gain beside the
-   capacitor ratio move apart at ff and 70 C. A divider ratio a few percent
-   higher would centre the spread. The row stays in signoff/pending.
+VGA gain at fast_hot
+   Attempt 1: in the receiver the VGA gave 1.59 dB below 24 dB and 1.55 dB
+   below 36 dB at fast_hot, against 1.5 dB (vga bench, ``signoff run`` on a
+   copy of 18d756b, preamplifier extracted). The cause was first taken to be
+   the NMOS and PMOS slope factors, which move apart at ff and 70 C. Per-stage
+   gains at fast_hot (12.07, 10.35, 12.00 and 10.38 dB) showed instead that
+   the stage driving VP and VN loses 1.0 to 1.7 dB into the detector's input
+   (about 0.1 pF and 0.1 uS a side at 200 kHz), the doubled first stage about
+   half of that, and that stages driving the next stage stay within 0.1 dB of
+   12 dB. The block bench had hidden this with a plain 0.1 pF load, and now
+   drives the real detector.
+
+   Attempt 2: one larger rail capacitor in every stage (9.2 and 9.4 um
+   sides). A fixed rise in each stage cannot fit a loss that occurs once per
+   setting, and the errors spread over -1.11 to +0.42 dB and -0.85 to
+   +1.00 dB, 0.93 dB at best.
+
+   Attempt 3, kept: the rail capacitor of stages 1 and 2 is 9.7 um and that
+   of stages 3 and 4 8.7 um, so the first two stages give about 0.65 dB more
+   each. The error is now 0.12 to 0.47 dB over the four settings and three
+   corners, above the setting at tt and below it at fast_hot (vga bench,
+   ``signoff sim`` on the schematic chain behind the extracted preamplifier).
+   The gain now depends on the detector's input as drawn, so a change of the
+   detector's coupling or gate bias must be followed by the vga bench.
 
 Receiver operating point at slow_cold
-   At slow_cold with all four stages on, the vga bench's operating point came
-   out with the reset asserted and both preamplifier outputs 378 mV from
-   mid-rail, and the bench's check refused it. The other settings at
-   slow_cold converged normally. The cause was not found in this revision.
+   At slow_cold with all four stages on, ngspice's plain newton solve, both
+   gmin steppings and source stepping failed, and the transient operating
+   point that followed (10 us by default) ended inside the reset with both
+   preamplifier outputs 378 mV from mid-rail, which the bench's check
+   refused. Each part converges alone (preamplifier, VGA, back end), and so
+   does the receiver with the schematic preamplifier. Node sets on the reset,
+   the outputs and the comparator's decision nodes did not help, nor did
+   itl1, gminsteps, srcsteps or vntol, nor an ideal bias current or a
+   grounded reset for the chain. Skipping the plain newton solve
+   (``noopiter``) let gmin stepping converge for the vga, burst and
+   gain_step benches, but it stayed fragile: wire loads of a few fF on the
+   VGA's timer, which change nothing at DC, or the zero-volt probes of the
+   loop bench broke it again. Gmin stepping that divides gmin by 2 at each
+   step instead of 10 (``gminfactor=2``) converges in the vga, vga_loop and
+   power benches at the three corners and every gain setting, with no
+   transient operating point (``signoff sim``). As a
+   fallback the shared operating-point block sets the transient operating
+   point to 3 ms, past the reset's release, and the bench's check still
+   refuses any point with the reset asserted or an output more than 20 mV
+   from mid-rail.
 
 Timestep too small on IBIAS
    The burst transient at slow_cold (at 2.3 ms) and the gain-step transient
-   at tt stopped with timestep too small on node ibias. Both carry the
-   comparator, whose regenerative nodes have no capacitance of their own in
-   the schematic. Not mended in this revision.
+   at tt (at 246 us) stopped with timestep too small on node ibias. The
+   slow_cold burst had started from the transient operating point inside the
+   reset, and with the operating point above it runs to its end (DOUT rises
+   56 us into the burst and falls 0.21 ms after it). The gain-step transient
+   runs to its end at every corner with the same options. At 246 us the two
+   hold timers of the VGA ramp down together and the long first inverter of
+   each begins to switch, while the hold, enable and load-gate nodes and
+   IBIAS have not moved. Without ``noopiter`` the stop comes back, and either
+   a small wire load on the timer nets or the new rail capacitors alone
+   moves it past 0.6 ms, so no single device was found to cause it.
+
+Load-divider loop of a VGA stage
+   Each VGA stage is a feedback amplifier: the load's gate takes a quarter of
+   the drain swing through the MIM divider, which sets the gain. The loop of
+   the output stage is broken at both load gates (``vga_open`` brings out
+   DIVP, DIVN and LOADP, LOADN) and measured in phase and in antiphase at
+   48 dB. It has 96.9 degrees of margin in common mode and 113.9 degrees
+   differentially at tt, crossing over at 0.38 and 0.55 MHz, and 105.9
+   degrees at fast_hot (vga_loop bench, ``signoff sim``). The loop gain is
+   only 1.5 to 1.7 at 200 kHz, which is why the stage gain follows the
+   slope factors and the load and not the divider alone.
+
+Overload
+   After 2 ms of 10 mV at 12 dB or 100 mV at 48 dB, DOUT falls 0.14 to
+   0.46 ms after the burst, latest at slow_cold and 48 dB, and the
+   preamplifier's outputs are 1.7 to 2.3 mV from mid-rail 2 ms later
+   (overload bench, ``signoff sim`` at the three corners). The VGA itself
+   takes 1.1 to 1.5 ms to settle after a rail-to-rail burst (block bench),
+   but what remains is slow and lies below the detector's 40 kHz coupling
+   corner, so it does not hold DOUT. The 100 mV run takes about twice the
+   steps of a 70 uV burst, 28 to 30 minutes on one core under full load.
+
+Supply ripple
+   At tt on nominal devices the 20 mV square ripple leaves a differential
+   spur of 24.6 mV at the VGA output, 12.1 uV referred to the pins, DOUT
+   makes no edge without input and a 70 uV burst at the phase opposing the
+   spur sets DOUT 51 us after it starts (ripple bench, ``signoff sim``). A
+   ripple run behind the extracted preamplifier took 15 minutes on one core
+   under full load, so its five mismatch samples run at tt alone and the
+   other corners run nominal devices, and the burst part is 0.6 ms long.
 
 Envelope gate bias and limiter
    A first detector biased its gates through 8 Mohm of rhigh under one shared

@@ -235,18 +235,19 @@ signed off.
        the filter is a passive RC near 2.5 kHz, and the VGA holds the
        loads of unused stages and every stage during the reset and for
        about 50 us after a GAIN edge.
-     - Rows burst_fall, quiet_start (5 samples) and gain_change at every
-       corner in ``signoff/receiver.toml``. The overload rows are pending
-       (signoff/pending, receiver_overload).
+     - Rows burst_fall, quiet_start (5 samples), gain_change,
+       overload_fall and overload_preamp (10 mV at 12 dB and 100 mV at
+       48 dB) at every corner in ``signoff/receiver.toml``.
    * - V3
      - Under the ripple case a 1 reads only 1.37 times a 0 at the
        detector, and VGA mismatch turns the common-mode spur into signal.
      - serious
-     - Every VGA stage is a differential pair with a tail. The ripple
-       rows and the tolerated ripple are not built in this revision.
-     - Row vga_common_gain at every setting and corner. The ripple bench
-       (benches/receiver/ripple.sp) and its measurement exist, and its
-       rows are pending (signoff/pending, receiver_ripple).
+     - Every VGA stage is a differential pair with a tail. The chain's
+       spur is budgeted at 15 uV referred to the pins.
+     - Row vga_common_gain at every setting and corner, and the stretch
+       rows ripple_quiet, ripple_burst and ripple_spur at 48 dB (5 samples
+       at tt, nominal devices at slow_cold and fast_hot). The tolerated
+       ripple is not yet swept (signoff/pending, receiver_ripple_tolerance).
    * - V4
      - A 120 kHz noise bandwidth cannot be reached with first-order
        stages, and it does not set the error rate.
@@ -264,10 +265,11 @@ signed off.
        GNN, GPN, INP and INN, placed in ``circuits/receiver.spice`` as
        capacitors whose polarity coupling_sign picks, until the chain is
        drawn.
-     - Rows burst_edges and gain_change run with the budget in place
-       (coupling_sign of 1). The extracted coupling and the drawn quiet
-       row belong to the drawn chain, pending (signoff/pending,
-       receiver_drawn).
+     - Every receiver row runs with the budget in place (coupling_sign of
+       1), and gain_change, which spends 2 ms at 48 dB with no input, also
+       with the opposite polarity (coupling_sign of -1). The extracted
+       coupling and the drawn quiet row belong to the drawn chain, pending
+       (signoff/pending, receiver_drawn).
    * - V6
      - A clipping burst at 48 dB takes two to three times the steps of a
        clean one.

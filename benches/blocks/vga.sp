@@ -90,10 +90,10 @@ while code < 4
 
   * every stage's own edge at 48 db, each against its real load
   if code = 3
-    let s1 = abs((v(xvga.o1p) - v(xvga.o1n))/vin)
-    let s2 = abs((v(xvga.o2p) - v(xvga.o2n))/(v(xvga.o1p) - v(xvga.o1n)))
-    let s3 = abs((v(xvga.o3p) - v(xvga.o3n))/(v(xvga.o2p) - v(xvga.o2n)))
-    let s4 = abs((v(vp) - v(vn))/(v(xvga.o3p) - v(xvga.o3n)))
+    let s1 = abs((v(xvga.xopen.o1p) - v(xvga.xopen.o1n))/vin)
+    let s2 = abs((v(xvga.xopen.o2p) - v(xvga.xopen.o2n))/(v(xvga.xopen.o1p) - v(xvga.xopen.o1n)))
+    let s3 = abs((v(xvga.xopen.o3p) - v(xvga.xopen.o3n))/(v(xvga.xopen.o2p) - v(xvga.xopen.o2n)))
+    let s4 = abs((v(vp) - v(vn))/(v(xvga.xopen.o3p) - v(xvga.xopen.o3n)))
     meas ac s1m find s1 at=200k
     meas ac s2m find s2 at=200k
     meas ac s3m find s3 at=200k

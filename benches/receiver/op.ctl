@@ -1,14 +1,17 @@
 * operating point of the receiver, written to chain_op.txt for the post script
 .control
+* Where gmin stepping fails, the operating point comes from 3 ms after power-up, past the
+* reset's release, and not from the default 10 us that ends inside the reset.
+optran 0 1 1 1u 3m 0
 set wr_vecnames
 set wr_singlescale
 op
 let vdd_v = v(vdd)
 let outp = v(outp)
 let outn = v(outn)
-let vp = v(xdut.vp)
-let vn = v(xdut.vn)
-let rst = v(xdut.rst)
+let vp = v(xdut.xopen.vp)
+let vn = v(xdut.xopen.vn)
+let rst = v(xdut.xopen.rst)
 let dout_v = v(dout)
 wrdata chain_op.txt vdd_v outp outn vp vn rst dout_v
 .endc

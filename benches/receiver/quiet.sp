@@ -19,11 +19,11 @@ xload dout dout_load
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vdd) v(dout) v(xdut.rst)
+save v(vdd) v(dout) v(xdut.xopen.rst)
 tran 2u $&stop_at 0 2u uic
 let vdd_v = v(vdd)
 let dout = v(dout)
-let rst = v(xdut.rst)
+let rst = v(xdut.xopen.rst)
 wrdata quiet.txt vdd_v dout rst
 .endc
 .end

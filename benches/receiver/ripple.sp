@@ -27,14 +27,14 @@ ac lin 1 200k 200k
 let pin_share = abs(v(inp) - v(inn))
 let re_vin = real(v(inp) - v(inn))
 let im_vin = imag(v(inp) - v(inn))
-let re_vout = real(v(xdut.vp) - v(xdut.vn))
-let im_vout = imag(v(xdut.vp) - v(xdut.vn))
-let signal_phase = ph(v(xdut.vp) - v(xdut.vn))
+let re_vout = real(v(xdut.xopen.vp) - v(xdut.xopen.vn))
+let im_vout = imag(v(xdut.xopen.vp) - v(xdut.xopen.vn))
+let signal_phase = ph(v(xdut.xopen.vp) - v(xdut.xopen.vn))
 wrdata gain.txt re_vin im_vin re_vout im_vout
 alter vsig acmag = 0
 alter vdd acmag = 1
 ac lin 1 200k 200k
-let supply_phase = ph(v(xdut.vp) - v(xdut.vn))
+let supply_phase = ph(v(xdut.xopen.vp) - v(xdut.xopen.vn))
 
 * a source sine of phase p lags the supply's fundamental by the difference of the transfers, so
 * the burst opposes the spur when p = supply phase - signal phase + 180 degrees
@@ -43,11 +43,11 @@ let amplitude = target_amplitude / ac1.pin_share
 alterparam burst_phase = $&worst
 alterparam pin_amplitude = $&amplitude
 reset
-save v(vdd) v(dout) v(xdut.vp) v(xdut.vn)
+save v(vdd) v(dout) v(xdut.xopen.vp) v(xdut.xopen.vn)
 tran 250n $&stop_at 0 250n
 let vdd_v = v(vdd)
 let dout = v(dout)
-let vout = v(xdut.vp) - v(xdut.vn)
+let vout = v(xdut.xopen.vp) - v(xdut.xopen.vn)
 let window_start = vdd_v * 0 + 0.3m
 let window_stop = vdd_v * 0 + burst_from
 let burst_start = vdd_v * 0 + burst_from
