@@ -43,6 +43,12 @@ xsn sharp ramp vss vss sg13_lv_nmos w=0.3u l=2u
 xbuf sharp delayed vdd vss vga_inv
 xbufb delayed late vdd vss vga_inv
 xcmp g late x vdd vss vga_xor2
+
+* wire loads
+xwire_sharp sharp vss cparasitic c=2f
+xwire_delayed delayed vss cparasitic c=2f
+xwire_late late vss cparasitic c=2f
+xwire_x x vss cparasitic c=2f
 .ends vga_timer
 
 * one 12 db stage
@@ -209,6 +215,25 @@ xh3b hold en3b h3b VDD VSS vga_nor2
 xh3 h3b h3 VDD VSS vga_inv
 xh4b hold sel4b h4b VDD VSS vga_nor2
 xh4 h4b h4 VDD VSS vga_inv
+
+* wire loads of the decode and hold nets, the longer ones running along the stage row
+xwire_g0b g0b VSS cparasitic c=2f
+xwire_g1b g1b VSS cparasitic c=2f
+xwire_sel2 sel2 VSS cparasitic c=5f
+xwire_sel3 sel3 VSS cparasitic c=5f
+xwire_sel2b sel2b VSS cparasitic c=5f
+xwire_sel3b sel3b VSS cparasitic c=5f
+xwire_sel1 sel1 VSS cparasitic c=5f
+xwire_sel1b sel1b VSS cparasitic c=5f
+xwire_sel4 sel4 VSS cparasitic c=5f
+xwire_sel4b sel4b VSS cparasitic c=5f
+xwire_en3b en3b VSS cparasitic c=5f
+xwire_xnone xnone VSS cparasitic c=2f
+xwire_rstb rstb VSS cparasitic c=2f
+xwire_h2b h2b VSS cparasitic c=2f
+xwire_h3b h3b VSS cparasitic c=2f
+xwire_h4b h4b VSS cparasitic c=2f
+
 
 * stages
 * The first stage is two instances in parallel, which takes its input noise near 100 nV

@@ -720,13 +720,33 @@ Timestep too small on IBIAS
    at tt (at 246 us) stopped with timestep too small on node ibias. The
    slow_cold burst had started from the transient operating point inside the
    reset, and with the operating point above it runs to its end (DOUT rises
-   56 us into the burst and falls 0.21 ms after it). The gain-step transient
-   runs to its end at every corner with the same options. At 246 us the two
-   hold timers of the VGA ramp down together and the long first inverter of
-   each begins to switch, while the hold, enable and load-gate nodes and
-   IBIAS have not moved. Without ``noopiter`` the stop comes back, and either
-   a small wire load on the timer nets or the new rail capacitors alone
-   moves it past 0.6 ms, so no single device was found to cause it.
+   56 us into the burst and falls 0.21 ms after it). The gain-step stop is
+   where the two hold timers of the VGA end the hold: each long first
+   inverter switches, and within nanoseconds the hold net and the three
+   load-short nets release the clamps of all five stages. Without
+   ``noopiter`` it stopped at tt, and with it the same stop came back at
+   fast_hot with the coupling budget of the opposite sign (2.229 ms, 29 us
+   after GAIN fell). IBIAS is only where the solver gave up: the bias lines
+   of the VGA hang on the IVGA sink, whose cascode gate is IBIAS.
+
+   Attempt 1: estimated wire loads of 2 to 10 fF on the timer, decode and
+   hold nets, which the schematic lacked. The fast_hot stop stayed, 0.3 us
+   earlier.
+
+   Attempt 2: a 10 um cap_cmim on the hold net and on each load-short net,
+   which slows those edges to about 100 ns, as on the reset lines of the
+   preamplifier. The fast_hot stop with the opposite sign went, but the
+   runs at slow_cold (at 250 us) and at fast_hot with the budget's own sign
+   stopped instead, and raising the transient iteration limit changed none
+   of those stops. The capacitors were removed.
+
+   Attempt 3, kept: the wire loads of attempt 1 with a transient iteration
+   limit of 100 (``itl4``, 10 by default), so the newton solve at a time
+   point gets more iterations before the step is cut. Tolerances are
+   unchanged. The gain-step runs reach their end at slow_cold and fast_hot
+   with either sign (``signoff sim``). Each stop moved with changes that do
+   nothing at DC, so the cause is numerical, and a later change of the chain
+   may bring one back.
 
 Load-divider loop of a VGA stage
    Each VGA stage is a feedback amplifier: the load's gate takes a quarter of
