@@ -198,4 +198,16 @@ xnorp2 DOUT decisionb nor_mid VDD sg13_lv_pmos w=1u l=0.13u
 xnorn1 DOUT decisionb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xnorn2 DOUT RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
+* wire loads
+* The decision, the schmitt trigger and the steering regenerate, and without the
+* capacitance of their wiring they switch in one time step of the solver.
+xwire_out1 out1 VSS cparasitic c=2f
+xwire_decision decision VSS cparasitic c=2f
+xwire_decisionb decisionb VSS cparasitic c=2f
+xwire_schmittp schmittp VSS cparasitic c=1f
+xwire_schmittn schmittn VSS cparasitic c=1f
+xwire_latch latch VSS cparasitic c=1f
+xwire_steer steer VSS cparasitic c=1f
+xwire_nor_mid nor_mid VSS cparasitic c=1f
+
 .ends comparator

@@ -743,10 +743,28 @@ Timestep too small on IBIAS
    Attempt 3, kept: the wire loads of attempt 1 with a transient iteration
    limit of 100 (``itl4``, 10 by default), so the newton solve at a time
    point gets more iterations before the step is cut. Tolerances are
-   unchanged. The gain-step runs reach their end at slow_cold and fast_hot
-   with either sign (``signoff sim``). Each stop moved with changes that do
-   nothing at DC, so the cause is numerical, and a later change of the chain
-   may bring one back.
+   unchanged. The gain-step runs reach their end at every corner with
+   either sign (``signoff sim``). It is set in the gain-step deck alone,
+   the only bench that needs it. Each stop moved with changes that do nothing at
+   DC, so the cause is numerical, and a later change of the chain may bring
+   one back.
+
+Threshold samples stopped at the comparator's release
+   With ``noopiter`` and ``gminfactor=2`` for the whole configuration, the
+   threshold bench (detector, filter and comparator alone) stopped with
+   timestep too small at the comparator's release in samples 6 and 9 at
+   tt (3.22 ms, node ienv), in a CI run on a clean clone that was then
+   stopped, and again with the default transient iteration limit. Run by
+   hand, sample 6 reaches its end with either option alone or with
+   neither. Attempt 1: the deck set gminfactor back to 10, and sample 2 at
+   fast_hot stopped instead (3.10 ms). Attempt 2, kept: the comparator's
+   regenerative nodes (decision, decisionb, the Schmitt trigger's inner
+   nodes, the latch, the steering node, out1 and the output gate's inner
+   node) carry estimated wire loads of 1 to 2 fF, which the schematic
+   lacked, so they no longer switch within one solver step. All 30
+   threshold runs then reach their end: trip 5.75 to 10.56 mV, release
+   3.02 mV or more, hysteresis 2.73 mV or more (``signoff sim``, 10 samples
+   at each corner).
 
 Load-divider loop of a VGA stage
    Each VGA stage is a feedback amplifier: the load's gate takes a quarter of

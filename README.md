@@ -20,11 +20,12 @@ transistors as schematics and is not drawn yet.
 
 | Block | File | Contents |
 |---|---|---|
-| `vga` | circuits/vga.spice | four AC-coupled stages, each an NMOS pair into PMOS loads whose gates see a quarter of the drain swing through a MIM divider, so the gain is a capacitor ratio; unused stages switched off, their loads held, every stage held during the reset and for 30 to 50 us after a GAIN edge |
+| `vga_open` | circuits/vga_open.spice | four AC-coupled stages, each an NMOS pair into PMOS loads whose gates see a quarter of the drain swing through a MIM divider, so the gain is a capacitor ratio; the first two stages carry a larger divider capacitor to make up what the output stage loses into the detector; unused stages switched off, their loads held, every stage held during the reset and for 30 to 50 us after a GAIN edge; the output stage's divider loop brought out (DIVP, DIVN to LOADP, LOADN) for its loop bench |
+| `vga` | circuits/vga.spice | `vga_open` with that loop closed, for the block bench |
 | `envelope` | circuits/envelope.spice | AC-coupled PMOS detector pair into logarithmic NMOS loads, an identical idle replica, limiters that clamp ENV - REF to 40 to 49 mV |
 | `lowpass` | circuits/lowpass.spice | passive rhigh and cap_cmim filter near 2.1 kHz on both ENV and REF |
 | `comparator` | circuits/comparator.spice | NMOS pair behind PMOS level shifters on VDDH, trips set by unit counts in a ratio mirror, a steered unit for the hysteresis, DOUT at VDD held low during the reset |
-| `receiver` | circuits/receiver.spice | `preamp_open` with its straps and the chain, with the chain's estimated wire loads and the 0.1 fF coupling budget into the gate nodes and inputs |
+| `receiver` | circuits/receiver.spice | `preamp_open` with its straps and the chain, with the chain's estimated wire loads and the 0.1 fF coupling budget into the gate nodes and inputs (`receiver_open` leaves the VGA's output-stage loop open) |
 
 Rows of `signoff/receiver.toml` from `signoff run` on a copy of revision
 18d756b (schematic chain behind the extracted preamplifier; the threshold
