@@ -740,14 +740,29 @@ Timestep too small on IBIAS
    stopped instead, and raising the transient iteration limit changed none
    of those stops. The capacitors were removed.
 
-   Attempt 3, kept: the wire loads of attempt 1 with a transient iteration
-   limit of 100 (``itl4``, 10 by default), so the newton solve at a time
-   point gets more iterations before the step is cut. Tolerances are
-   unchanged. The gain-step runs reach their end at every corner with
-   either sign (``signoff sim``). It is set in the gain-step deck alone,
-   the only bench that needs it. Each stop moved with changes that do nothing at
-   DC, so the cause is numerical, and a later change of the chain may bring
-   one back.
+   Attempt 3: the wire loads of attempt 1 with a transient iteration limit
+   of 100 (``itl4``, 10 by default) in the gain-step deck. Tolerances are
+   unchanged. The six gain-step runs reached their end, but in the next
+   check the fast_hot run with the opposite sign stopped at 2.229 ms again,
+   once the comparator had its wire loads (below), and the quiet bench
+   stopped in samples 1 and 4 at slow_cold about 170 us after power-up,
+   where the same timers switch while the reset still holds every stage.
+
+   Attempt 4, kept: a shunt of 1 fS from every node to ground
+   (``rshunt=1e15``, a thousandth of the gmin that the solver puts across
+   each junction), for nodes left between two off devices in the timer's
+   gates, and the iteration limit of 100 for every receiver bench. Run by
+   hand, the two stopped cases above then reached their end. In the check
+   that followed, quiet sample 5 at slow_cold stopped at 168.8 us and the
+   gain-step run at slow_cold with the budget's own sign at 249.6 us, while
+   the other 14 quiet runs and 5 gain-step runs were met.
+
+   Every stop moved with changes that do nothing at DC or add a negligible
+   conductance, and in every run that reaches its end the VGA switches and
+   holds as intended, so the stops are taken as the solver's. The cause was
+   not found, and a circuit cause is not excluded. quiet_start and
+   gain_change stand in signoff/pending, with the runs that reach their end
+   printed.
 
 Threshold samples stopped at the comparator's release
    With ``noopiter`` and ``gminfactor=2`` for the whole configuration, the

@@ -3,10 +3,6 @@ gain_step: GAIN from 12 to 48 dB and back with no input
 .include benches/chain.spice
 .include circuits/receiver.spice
 .param first_change=200u second_change=2.2m settle=1.2m
-
-* more newton iterations per time point where the VGA's hold releases every clamp at once,
-* which otherwise stopped with timestep too small
-.options itl4=100
 .csparam first_at={first_change}
 .csparam second_at={second_change}
 .csparam stop_at={second_change + settle}
