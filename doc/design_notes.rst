@@ -810,6 +810,24 @@ Supply ripple
    ripple run behind the extracted preamplifier took 15 minutes on one core
    under full load, so its five mismatch samples run at tt alone and the
    other corners run nominal devices, and the burst part is 0.6 ms long.
+   In the CI run of revision 98194ef the five tt samples gave a spur of 6.2
+   to 31.1 uV at the pins, over the 15 uV budget in three of them, and in
+   sample 3 (31.1 uV) DOUT rose without input and stayed high, so the burst
+   was not seen as a new edge. The spur is the preamplifier's differential
+   spur (31 uV worst on its own) carried through the VGA, so the chain adds
+   little, and meeting the budget needs a smaller spur in the preamplifier
+   or a trip above it. Not mended in this revision; the rows are stretch
+   rows and gate nothing.
+
+Planted fault with no figure
+   The first chain fault drove the third VGA stage's enable from GAIN0
+   instead of GAIN1. At 36 dB the stage is then off while the output is
+   taken behind it, and the VGA's output common mode fell to 0.08 V, so the
+   vga bench's operating-point check refused the run and vga_gain gave no
+   figure instead of a failed one, which the fault check does not count as
+   a catch (CI run of revision 98194ef). The fault is now the cross
+   capacitor of each stage's load divider tied to its own drain, a wiring
+   slip that keeps the operating point and lowers every stage's gain.
 
 Envelope gate bias and limiter
    A first detector biased its gates through 8 Mohm of rhigh under one shared

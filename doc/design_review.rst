@@ -235,9 +235,12 @@ signed off.
        the filter is a passive RC near 2.5 kHz, and the VGA holds the
        loads of unused stages and every stage during the reset and for
        about 50 us after a GAIN edge.
-     - Rows burst_fall, quiet_start (5 samples), gain_change,
-       overload_fall and overload_preamp (10 mV at 12 dB and 100 mV at
-       48 dB) at every corner in ``signoff/receiver.toml``.
+     - Rows burst_fall, overload_fall and overload_preamp (10 mV at
+       12 dB and 100 mV at 48 dB), quiet_start (5 samples) and gain_change
+       at every corner in ``signoff/receiver.toml``. quiet_start and
+       gain_change stand in signoff/pending, because ngspice stops with
+       timestep too small in one run of each where the VGA's hold timers
+       switch; the other runs are met.
    * - V3
      - Under the ripple case a 1 reads only 1.37 times a 0 at the
        detector, and VGA mismatch turns the common-mode spur into signal.

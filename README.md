@@ -27,28 +27,42 @@ transistors as schematics and is not drawn yet.
 | `comparator` | circuits/comparator.spice | NMOS pair behind PMOS level shifters on VDDH, trips set by unit counts in a ratio mirror, a steered unit for the hysteresis, DOUT at VDD held low during the reset |
 | `receiver` | circuits/receiver.spice | `preamp_open` with its straps and the chain, with the chain's estimated wire loads and the 0.1 fF coupling budget into the gate nodes and inputs (`receiver_open` leaves the VGA's output-stage loop open) |
 
-Rows of `signoff/receiver.toml` from `signoff run` on a copy of revision
-18d756b (schematic chain behind the extracted preamplifier; the threshold
-bench runs the detector, filter and comparator alone):
+Rows of `signoff/receiver.toml`, from `.ci/run` on a clean clone of
+revision 98194ef (the chain as schematics with estimated wire loads,
+behind the extracted preamplifier; the threshold bench runs the detector,
+filter and comparator alone). Gain-setting rows give the worst setting.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| vga_gain (each setting) | within 1.5 dB | 0.97 dB | 1.59 dB, fast_hot, 24 dB | pending |
-| vga_stage_edge | at least 500 kHz | 640 kHz | 594 kHz, fast_hot; no figure at slow_cold | pending |
-| vga_common_gain | at most 0 dB | -8.8 dB | -5.9 dB, slow_cold, 36 dB | pending (slow_cold at 48 dB) |
-| threshold (10 samples) | 4 to 12 mV | 6.5 to 9.4 mV | 5.7 to 10.5 mV | met |
-| release (10 samples) | at least 3 mV | 3.34 mV | 3.05 mV, slow_cold | met |
-| hysteresis (10 samples) | at least 1 mV | 3.15 mV | 2.65 mV, slow_cold | met |
-| burst_tt | DOUT rise within 2 ms | met | tt only | met |
-| burst_rise, burst_fall, burst_edges | within the burst, within 1 ms, 2 edges | met | slow_cold transient stops | pending |
-| quiet_start (5 samples) | DOUT quiet 1 ms after release | met | met | met |
-| gain_change | no DOUT edge after 1 ms | | transient stops at tt | pending |
+| vga_gain (each setting) | within 1.5 dB | 0.47 dB, 48 dB | 0.47 dB, tt, 48 dB (fast_hot 0.41 dB at 24 dB) | met |
+| vga_stage_edge (48 dB) | at least 500 kHz | 647 kHz | 601 kHz, fast_hot | met |
+| vga_common_gain (each setting) | at most 0 dB | -8.8 dB | -5.8 dB, slow_cold, 48 dB | met |
+| pm_vga_loop (output stage, 48 dB) | at least 50 deg | 96.9 deg | 96.9 deg, tt (97.6 slow_cold, 105.9 fast_hot) | met |
+| threshold (10 samples) | 4 to 12 mV | 6.54 to 9.47 mV | 5.75 to 10.56 mV | met |
+| release (10 samples) | at least 3 mV | 3.31 mV | 3.02 mV, slow_cold | met |
+| hysteresis (10 samples) | at least 1 mV | 3.23 mV | 2.73 mV, slow_cold | met |
+| burst_rise (70 uV, 48 dB) | within the 2 ms burst | 0.045 ms | 0.052 ms, slow_cold | met |
+| burst_fall | within 1 ms of the end | 0.17 ms | 0.22 ms, slow_cold | met |
+| burst_edges | 2 edges | 2 | 2 | met |
+| burst_tt | DOUT rise within 2 ms | 0.045 ms | tt only | met |
+| overload_fall (10 mV at 12 dB, 100 mV at 48 dB) | within 1 ms of the end | 0.20 ms (12 dB), 0.34 ms (48 dB) | 0.46 ms, slow_cold, 48 dB | met |
+| overload_preamp, 2 ms after the end | at most 15 mV from mid-rail | 2.11 mV (12 dB), 2.06 mV (48 dB) | 2.26 mV, fast_hot, 12 dB | met |
+| quiet_start (5 samples) | DOUT quiet 1 ms after release, low at the end | no edge | no edge in 14 of 15 runs; slow_cold sample 5 stops in ngspice | pending (tool) |
+| gain_change (either coupling sign) | no DOUT edge after 1 ms | no edge | no edge in 5 of 6 runs; slow_cold with the budget's own sign stops in ngspice | pending (tool) |
 | power_48 | at most 8.5 uW at tt | 7.67 uW | tt only | met |
+| power_settings (12, 24, 36 dB) | printed | 6.95, 7.19, 7.43 uW | tt only | printed |
+| ripple_quiet (5 samples at tt, nominal elsewhere) | no DOUT edge | no edge in 4 of 5 samples | 1 edge, tt sample 3; none at slow_cold and fast_hot (nominal) | stretch |
+| ripple_burst | 70 uV at the opposing phase detected within 0.5 ms | detected in 4 of 5 samples, within 35 to 48 us | missed in tt sample 3, where DOUT was already high | stretch |
+| ripple_spur | at most 15 uV at the pins | 6.2 to 31.1 uV | 31.1 uV, tt sample 3 (11.0 uV slow_cold, 13.2 uV fast_hot, nominal) | stretch |
 
-The power at 12, 24 and 36 dB is 6.95, 7.19 and 7.43 uW at tt. The open
-rows and the parts not built yet (overload and ripple rows, the chain model
-and packet, the drawn chain) stand in `signoff/pending` with their reasons,
-and the attempts are in `doc/design_notes.rst`.
+The ripple rows are stretch rows: they are printed and gate nothing. Under
+the 20 mV square ripple the chain's spur exceeds its 15 uV budget in three of
+five mismatch samples at tt, and in the worst one (31 uV at the pins, as much
+as the preamplifier's own worst spur) DOUT rises without input and stays
+high. The
+rows in noise, the chain model and packet and the drawn chain are not built
+yet and stand in `signoff/pending` with their reasons, and the attempts are
+in `doc/design_notes.rst`.
 
 ## Preamplifier
 
@@ -210,14 +224,20 @@ in `SIGNOFF PASS`.
 
 CI installs numpy, pytest, klayout and matplotlib from PyPI, and `make` and `patch` from
 Debian where they are missing, and needs ngspice, OpenVAF and signoff on the
-machine. The receiver's configuration adds about 12 min on 8 cores (its spec check
-took 636 s on a copy of 18d756b), most of it in the three burst transients,
-each about 20,000 steps at a 0.25 us cap behind the extracted preamplifier.
-That takes CI past its 30 minute aim. A whole CI run of the preamplifier alone
-took 19 min 41 s on 8 cores, on a clean clone of revision 7059607, most of it in the 90 psrr runs and the 39 startup and 30
-ripple transients on the extracted netlist. The packet's transient took 208 s
-of that run on one core, and the model bench, with its fault, runs at every
-corner.
+machine. The last whole CI run, on a clean clone of revision 98194ef with 8
+cores, took 62 min of wall time and 398 CPU-minutes, twice its 30 minute aim.
+The preamplifier's two configurations took about 17 min of it. The
+receiver's configuration takes the rest, and its cost is in the transients
+behind the extracted preamplifier, about 30 ms a step: the three overload
+runs at 100 mV and 48 dB take 28 to 30 min each on one core, the three at
+10 mV and 12 dB 12 to 15 min, the seven ripple runs about 9 min, and the
+three bursts about 11 min. That CI run ended SIGNOFF FAIL for the receiver,
+because the planted fault of that revision (a stage enable on the wrong gain
+bit) left the VGA's operating point out of its window, which gives no figure
+rather than a failed one. It was replaced by the fault
+`cross_divider_on_own_drain`, whose catch was checked with `signoff run
+signoff/receiver.toml --only faults`, and the whole CI was not run again
+after that change.
 
 ## Layout of the repository
 
