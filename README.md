@@ -235,9 +235,11 @@ three bursts about 11 min. That CI run ended SIGNOFF FAIL for the receiver,
 because the planted fault of that revision (a stage enable on the wrong gain
 bit) left the VGA's operating point out of its window, which gives no figure
 rather than a failed one. It was replaced by the fault
-`cross_divider_on_own_drain`, whose catch was checked with `signoff run
-signoff/receiver.toml --only faults`, and the whole CI was not run again
-after that change.
+`cross_divider_on_own_drain`. Under `signoff run signoff/receiver.toml
+--only faults` its vga bench gave figures at all 12 corner and setting cases,
+5.2 to 22.1 dB from the setting against 1.5 dB. That run was stopped while it
+simulated the clean baseline again, so signoff's own verdict on the new fault
+was not reached, and the whole CI was not run again after that change.
 
 ## Layout of the repository
 
