@@ -7,7 +7,7 @@ CROSSINGS := ss_hot ff_hot_low tt_cold_narrow tt_hot_narrow ss_bcs ff_wcs
 AMPLIFIER_BENCHES := ac noise startup bulk_loop servo_loop
 DATASHEET_BENCHES := ac noise startup cap_loop bulk_loop ripple
 
-.PHONY: all check test model packet datasheet layout picture coupling signoff sim budget blocks crossings crossing-blocks clean
+.PHONY: all check test model packet datasheet layout picture coupling signoff sim budget blocks crossings crossing-blocks ripple-samples clean
 
 all: check
 
@@ -75,6 +75,10 @@ budget: layout model $(SPICEINIT)
 	cd build/budget/terms && SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b noise_terms.sp > noise_terms.log 2>&1
 	@if grep -E '^Error|[Tt]imestep too small' build/budget/terms/noise_terms.log; then exit 1; fi
 	$(PYTHON) -m preamp.budget build/budget
+
+# the receiver's ripple rows on five mismatch samples at tt, outside CI
+ripple-samples: layout model
+	signoff sim signoff/receiver.toml ripple --corner tt --samples 5 -j 5 --out build/ripple-samples
 
 # every block bench at every corner named in the argument
 # A run fails on a non-zero exit, an ngspice error or a bench that printed no figure.

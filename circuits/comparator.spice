@@ -41,7 +41,7 @@ xsmallsink small nbias VSS VSS sg13_lv_nmos w=0.5u l=40u
 * Each follower sits in its own well tied to its source, which bootstraps the gate
 * capacitance and keeps the shift free of body effect.
 xfollowe VSS ENVF shifte shifte sg13_lv_pmos w=10u l=10u ng=2
-xfollowr VSS REFF shiftr shiftr sg13_lv_pmos w=10u l=10u ng=2
+xfollowr VSS REFF follower follower sg13_lv_pmos w=10u l=10u ng=2
 xsourcee1 shifte small VDDH VDDH sg13_lv_pmos w=0.5u l=20u
 xsourcee2 shifte small VDDH VDDH sg13_lv_pmos w=0.5u l=20u
 xsourcee3 shifte small VDDH VDDH sg13_lv_pmos w=0.5u l=20u
@@ -109,13 +109,21 @@ xsourcer31 shiftr small VDDH VDDH sg13_lv_pmos w=0.5u l=20u
 xsourcer32 shiftr small VDDH VDDH sg13_lv_pmos w=0.5u l=20u
 xsourcer33 shiftr small VDDH VDDH sg13_lv_pmos w=0.5u l=20u
 
+* trip offset, the 9.4 na of the reference sources through 0.39 mohm
+* The pair's ratio gives a trip that rises with n ut, lowest at slow_cold where the noise
+* floor is highest. This offset falls with temperature (rhigh, -2300 ppm/K) and holds the
+* mean trip at 12 to 13 mV at every corner. It carries a third of the trip, so the sheet
+* spread of rhigh (1020 to 1700 ohm) moves the trip by about 1 mV either way. The steered
+* unit below joins under the resistor, which keeps the offset the same in both states.
+xoffset shiftr follower VSS rhigh w=0.5u l=120u b=0
+
 * hysteresis, one small unit steered between the shifters
 * It feeds the REFF side while the decision is low, which raises the trip by
 * n ut ln(34/33), and the ENVF side while it is high, which lowers it by as much. Both
 * shifter outputs carry about 1 pf and sit within a few mV of each other, so the
 * steering disturbs nothing, and both switches on at once only pulls the decision low.
 xsteer steer small VDDH VDDH sg13_lv_pmos w=0.5u l=20u
-xtoref shiftr latch steer VDDH sg13_lv_pmos w=0.3u l=0.13u
+xtoref follower latch steer VDDH sg13_lv_pmos w=0.3u l=0.13u
 xtoenv shifte decisionb steer VDDH sg13_lv_pmos w=0.3u l=0.13u
 
 * input pair, deep weak inversion, 12.5 na tail

@@ -1,6 +1,6 @@
 * matched first-order filters of ENV and REF
 
-.subckt lowpass ENV REF ENVF REFF IB VDD VSS
+.subckt lowpass ENV REF ENVF REFF VSS
 
 * The filter is passive and carries no dc current, so ENVF and REFF keep the dc level of
 * ENV and REF. With the detector's 1.4 mohm load in series, 6.6 mohm and 8.4 pF put the
@@ -21,11 +21,5 @@ xrefres3 refres2 refres3 VSS rhigh w=0.5u l=560u b=0
 xrefres4 refres3 REFF VSS rhigh w=0.5u l=560u b=0
 xrefcap1 REFF VSS cap_cmim w=53u l=53u
 xrefcap2 REFF VSS cap_cmim w=53u l=53u
-
-* bias sink termination
-* The filter needs no bias. Two pmos units hold IB near VDD - 0.3 V so that the
-* bias_gen sink stays in saturation.
-xsink1 IB IB VDD VDD sg13_lv_pmos w=4u l=8u
-xsink2 IB IB VDD VDD sg13_lv_pmos w=4u l=8u
 
 .ends lowpass

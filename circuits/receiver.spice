@@ -12,13 +12,15 @@
 + coupling_sign=1
 
 * preamplifier, loops closed as in preamp
+* ILP, the unit sink drawn for the filter, is left open, because the filter is passive and
+* takes no bias. An open sink drains its node to VSS and draws no current.
 xpreamp INP INN OUTP OUTN OUTP OUTN NWP NWN NWP NWN DRAIN DRAIN VDD VDDH VSS IBIAS VPR
 + RST IVGA IENV ILP ICMP GNP GPP GNN GPN preamp_open
 
 * chain
 xvga OUTP OUTN VP VN GAIN0 GAIN1 RST IVGA VDD VSS DIVP DIVN LOADP LOADN vga_open
 xenvelope VP VN ENV REF IENV VDD VSS envelope
-xlowpass ENV REF ENVF REFF ILP VDD VSS lowpass
+xlowpass ENV REF ENVF REFF VSS lowpass
 xcomparator ENVF REFF DOUT RST ICMP VDDH VDD VSS comparator
 
 * wire loads of the chain, until it is drawn

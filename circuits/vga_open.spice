@@ -56,10 +56,11 @@ xwire_x x vss cparasitic c=2f
 * swing through a capacitive divider, so the gain is the inverse of the divider ratio. At dc each load is a diode through its pseudo-resistor, which holds the
 * differential dc gain near 1, so offsets are not amplified.
 .subckt vga_stage ip in op on lgp lgn loadp loadn vg vprg vprl ghold lhold en enb vbp vbn vcm vdd vss rail=8.7u
++ scale=1
 
 * input coupling and gate bias
-xcp gp ip cap_cmim w=14u l=14u
-xcn gn in cap_cmim w=14u l=14u
+xcp gp ip cap_cmim w={14u * sqrt(scale)} l={14u * sqrt(scale)}
+xcn gn in cap_cmim w={14u * sqrt(scale)} l={14u * sqrt(scale)}
 xprp1 gp vprg prp vss sg13_lv_nmos w=0.15u l=12u
 xprp2 prp vprg vg vss sg13_lv_nmos w=0.15u l=12u
 xprn1 gn vprg prn vss sg13_lv_nmos w=0.15u l=12u
@@ -67,64 +68,64 @@ xprn2 prn vprg vg vss sg13_lv_nmos w=0.15u l=12u
 xholdp gp ghold vg vss sg13_lv_nmos w=0.15u l=1u
 xholdn gn ghold vg vss sg13_lv_nmos w=0.15u l=1u
 
-* pair and tail, ten 25 na units
-xinp on gp tail vss sg13_lv_nmos w=2.5u l=1u ng=5
-xinn op gn tail vss sg13_lv_nmos w=2.5u l=1u ng=5
-xtailsw tail en sink vss sg13_lv_nmos w=1u l=0.13u
-xtail1 sink vbn vss vss sg13_lv_nmos w=0.3u l=10u
-xtail2 sink vbn vss vss sg13_lv_nmos w=0.3u l=10u
-xtail3 sink vbn vss vss sg13_lv_nmos w=0.3u l=10u
-xtail4 sink vbn vss vss sg13_lv_nmos w=0.3u l=10u
-xtail5 sink vbn vss vss sg13_lv_nmos w=0.3u l=10u
-xtail6 sink vbn vss vss sg13_lv_nmos w=0.3u l=10u
-xtail7 sink vbn vss vss sg13_lv_nmos w=0.3u l=10u
-xtail8 sink vbn vss vss sg13_lv_nmos w=0.3u l=10u
-xtail9 sink vbn vss vss sg13_lv_nmos w=0.3u l=10u
-xtail10 sink vbn vss vss sg13_lv_nmos w=0.3u l=10u
+* pair and tail, ten units of 25 na times the scale
+xinp on gp tail vss sg13_lv_nmos w={2.5u * scale} l=1u ng={5 * scale}
+xinn op gn tail vss sg13_lv_nmos w={2.5u * scale} l=1u ng={5 * scale}
+xtailsw tail en sink vss sg13_lv_nmos w={1u * scale} l=0.13u
+xtail1 sink vbn vss vss sg13_lv_nmos w={0.3u * scale} l=10u ng={scale}
+xtail2 sink vbn vss vss sg13_lv_nmos w={0.3u * scale} l=10u ng={scale}
+xtail3 sink vbn vss vss sg13_lv_nmos w={0.3u * scale} l=10u ng={scale}
+xtail4 sink vbn vss vss sg13_lv_nmos w={0.3u * scale} l=10u ng={scale}
+xtail5 sink vbn vss vss sg13_lv_nmos w={0.3u * scale} l=10u ng={scale}
+xtail6 sink vbn vss vss sg13_lv_nmos w={0.3u * scale} l=10u ng={scale}
+xtail7 sink vbn vss vss sg13_lv_nmos w={0.3u * scale} l=10u ng={scale}
+xtail8 sink vbn vss vss sg13_lv_nmos w={0.3u * scale} l=10u ng={scale}
+xtail9 sink vbn vss vss sg13_lv_nmos w={0.3u * scale} l=10u ng={scale}
+xtail10 sink vbn vss vss sg13_lv_nmos w={0.3u * scale} l=10u ng={scale}
 
-* load rail, twelve 25 na units
+* load rail, ten scaled units and two 25 na units
 * The follower on vcm takes the two units the pair does not draw, so vl sits one load
 * vsg above vcm and both outputs rest at vcm whatever the corner.
-xsrcsw vl enb supply vdd sg13_lv_pmos w=1u l=0.13u
-xsrc1 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xsrc2 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xsrc3 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xsrc4 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xsrc5 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xsrc6 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xsrc7 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xsrc8 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xsrc9 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-xsrc10 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
+xsrcsw vl enb supply vdd sg13_lv_pmos w={1u * scale} l=0.13u
+xsrc1 supply vbp vdd vdd sg13_lv_pmos w={10u * scale} l=2u ng={10 * scale}
+xsrc2 supply vbp vdd vdd sg13_lv_pmos w={10u * scale} l=2u ng={10 * scale}
+xsrc3 supply vbp vdd vdd sg13_lv_pmos w={10u * scale} l=2u ng={10 * scale}
+xsrc4 supply vbp vdd vdd sg13_lv_pmos w={10u * scale} l=2u ng={10 * scale}
+xsrc5 supply vbp vdd vdd sg13_lv_pmos w={10u * scale} l=2u ng={10 * scale}
+xsrc6 supply vbp vdd vdd sg13_lv_pmos w={10u * scale} l=2u ng={10 * scale}
+xsrc7 supply vbp vdd vdd sg13_lv_pmos w={10u * scale} l=2u ng={10 * scale}
+xsrc8 supply vbp vdd vdd sg13_lv_pmos w={10u * scale} l=2u ng={10 * scale}
+xsrc9 supply vbp vdd vdd sg13_lv_pmos w={10u * scale} l=2u ng={10 * scale}
+xsrc10 supply vbp vdd vdd sg13_lv_pmos w={10u * scale} l=2u ng={10 * scale}
 xsrc11 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
 xsrc12 supply vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=10
 xvloff vl enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xfollow1 vss vcm vl vl sg13_lv_pmos w=1u l=1u
 xfollow2 vss vcm vl vl sg13_lv_pmos w=1u l=1u
 
-* loads, five units a side
-xlp1 op loadp vl vl sg13_lv_pmos w=1u l=1u
-xlp2 op loadp vl vl sg13_lv_pmos w=1u l=1u
-xlp3 op loadp vl vl sg13_lv_pmos w=1u l=1u
-xlp4 op loadp vl vl sg13_lv_pmos w=1u l=1u
-xlp5 op loadp vl vl sg13_lv_pmos w=1u l=1u
-xln1 on loadn vl vl sg13_lv_pmos w=1u l=1u
-xln2 on loadn vl vl sg13_lv_pmos w=1u l=1u
-xln3 on loadn vl vl sg13_lv_pmos w=1u l=1u
-xln4 on loadn vl vl sg13_lv_pmos w=1u l=1u
-xln5 on loadn vl vl sg13_lv_pmos w=1u l=1u
+* loads, five scaled units a side
+xlp1 op loadp vl vl sg13_lv_pmos w={1u * scale} l=1u ng={scale}
+xlp2 op loadp vl vl sg13_lv_pmos w={1u * scale} l=1u ng={scale}
+xlp3 op loadp vl vl sg13_lv_pmos w={1u * scale} l=1u ng={scale}
+xlp4 op loadp vl vl sg13_lv_pmos w={1u * scale} l=1u ng={scale}
+xlp5 op loadp vl vl sg13_lv_pmos w={1u * scale} l=1u ng={scale}
+xln1 on loadn vl vl sg13_lv_pmos w={1u * scale} l=1u ng={scale}
+xln2 on loadn vl vl sg13_lv_pmos w={1u * scale} l=1u ng={scale}
+xln3 on loadn vl vl sg13_lv_pmos w={1u * scale} l=1u ng={scale}
+xln4 on loadn vl vl sg13_lv_pmos w={1u * scale} l=1u ng={scale}
+xln5 on loadn vl vl sg13_lv_pmos w={1u * scale} l=1u ng={scale}
 
 * load dividers, gate on the top plate
 * Each gate takes its own drain through the largest capacitor and the other drain through
 * a small one, so it sees about a quarter of a differential swing and about half of a
 * common-mode one, which halves the common-mode gain for a 30 % longer settling of the
 * output.
-xcdp lgp op cap_cmim w=7u l=7u
-xcxp lgp on cap_cmim w=4.3u l=4.3u
-xcrp lgp vl cap_cmim w={rail} l={rail}
-xcdn lgn on cap_cmim w=7u l=7u
-xcxn lgn op cap_cmim w=4.3u l=4.3u
-xcrn lgn vl cap_cmim w={rail} l={rail}
+xcdp lgp op cap_cmim w={7u * sqrt(scale)} l={7u * sqrt(scale)}
+xcxp lgp on cap_cmim w={4.3u * sqrt(scale)} l={4.3u * sqrt(scale)}
+xcrp lgp vl cap_cmim w={rail * sqrt(scale)} l={rail * sqrt(scale)}
+xcdn lgn on cap_cmim w={7u * sqrt(scale)} l={7u * sqrt(scale)}
+xcxn lgn op cap_cmim w={4.3u * sqrt(scale)} l={4.3u * sqrt(scale)}
+xcrn lgn vl cap_cmim w={rail * sqrt(scale)} l={rail * sqrt(scale)}
 xplp1 op vprl plp vss sg13_lv_nmos w=0.15u l=12u
 xplp2 plp vprl lgp vss sg13_lv_nmos w=0.15u l=12u
 xpln1 on vprl pln vss sg13_lv_nmos w=0.15u l=12u
@@ -236,14 +237,16 @@ xwire_h4b h4b VSS cparasitic c=2f
 
 
 * stages
-* The first stage is two instances in parallel, which takes its input noise near 100 nV
-* for 0.24 uW more.
 * The stage that drives VP and VN loses 1.0 to 1.7 dB into the detector's input (about
-* 0.1 pF and 0.1 uS a side at 200 kHz), the doubled first stage about half of that. The
-* first two stages therefore take a larger rail capacitor for about 0.65 dB more gain
-* each, which makes up that loss at every setting.
-xstage1a INP INN o1p o1n l1ap l1an l1ap l1an vg vprg vprl hold hold VDD VSS IB vbn vcm VDD VSS vga_stage rail=9.7u
-xstage1b INP INN o1p o1n l1bp l1bn l1bp l1bn vg vprg vprl hold hold VDD VSS IB vbn vcm VDD VSS vga_stage rail=9.7u
+* 0.1 pF and 0.1 uS a side at 200 kHz), the first stage much less. The first two stages
+* therefore take a larger rail capacitor for about 0.65 dB more gain each, which makes up
+* that loss at every setting.
+* The first stage sets the noise that the VGA adds, mostly from its weak-inversion pmos
+* loads, whose noise current only more current lowers. It runs at six times a stage's
+* current and area, one stage with a single follower rather than six instances, which
+* saves 0.2 uW.
+xstage1 INP INN o1p o1n l1p l1n l1p l1n vg vprg vprl hold hold VDD VSS IB vbn vcm VDD VSS vga_stage rail=9.7u
++ scale=6
 xstage2 o1p o1n o2p o2n l2p l2n l2p l2n vg vprg vprl hold h2 sel1b sel1 IB vbn vcm VDD VSS vga_stage rail=9.7u
 xstage3 o2p o2n o3p o3n l3p l3n l3p l3n vg vprg vprl hold h3 GAIN1 en3b IB vbn vcm VDD VSS vga_stage
 xstage4 o3p o3n o4p o4n DIVP DIVN LOADP LOADN vg vprg vprl hold h4 sel4 sel4b IB vbn vcm VDD VSS vga_stage

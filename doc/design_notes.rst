@@ -764,6 +764,14 @@ Timestep too small on IBIAS
    gain_change stand in signoff/pending, with the runs that reach their end
    printed.
 
+   With the first VGA stage at six times a stage's current, both slow_cold
+   gain-step runs stop at 249.6 us, and quiet sample 4 at slow_cold at
+   173 us. Widening the first stage's hold and short switches to 0.9 um let
+   the run with the opposite sign through, but not the other, and took the
+   vga bench's operating point at slow_cold and 12 dB away, so it was
+   reverted. A pad capacitance of 1 pF on IBIAS (run by hand on quiet sample
+   4) moved the stop to 0.776 ms.
+
 Threshold samples stopped at the comparator's release
    With ``noopiter`` and ``gminfactor=2`` for the whole configuration, the
    threshold bench (detector, filter and comparator alone) stopped with
@@ -850,3 +858,116 @@ Replica of the detector
    gates sit on the same bias as the detector's gates, not a pair fed by the
    common mode of VP and VN. Coupling a replica to both inputs would have
    added about 0.5 pF to each, against 0.1 pF.
+
+Detection in noise
+------------------
+
+The figures of this section come from ``signoff sim`` on the schematic chain
+behind the extracted preamplifier, at 48 dB, unless they say otherwise.
+
+Noise that the VGA adds
+   The noise bench (``.noise`` of the whole receiver at the detector's input
+   over the pin transfer, 175 to 225 kHz) gave 5.05, 4.61 and 5.96 uV at tt,
+   slow_cold and fast_hot with the first stage built as two stage instances,
+   where the preamplifier alone gives 4.38, 4.02 and 5.06 uV: the VGA added
+   1.19 to 1.41 dB. By device at tt, the first stage held 22.5 % of the
+   noise power at VP - VN at 200 kHz, its PMOS loads 13.9 % and its pair
+   7.6 %. The loads run in weak inversion, where the noise current is set by
+   the current alone, and the kit's PMOS model scales its thermal noise by 1.85
+   (``fnto``), where the NMOS model has 1.0.
+
+   Attempt 1: four and five stage instances in parallel. Five gave 0.61,
+   0.59 and 0.71 dB for about 8.39 uW in all, since each instance carries its
+   own follower. Attempt 2: four times the gate area on the pair and loads
+   of five instances, against flicker noise. The noise share stayed the
+   same and the gain fell by 0.6 dB, because the larger gates load the
+   coupling capacitors. Attempt 3: rhigh degeneration of the loads (7 and
+   27 um). The first stage's noise fell by 13 to 33 %, but its gain follows
+   I R / Ut and rose by 1.5 to 3.2 dB over the corners. Loads in strong
+   inversion need 50 to 100 mV more on the load rail, which has about 50 mV
+   to spare at tt and none at slow_cold, so they were not simulated.
+
+   Kept: the first stage is one stage with six times the current, width and
+   capacitor area and a single follower (``scale=6``). The VGA adds 0.52,
+   0.51 and 0.55 dB, the receiver's noise is 4.65, 4.26 and 5.40 uV, and the
+   whole receiver takes 8.42 uW at tt and 48 dB. The fast_hot figure stays
+   0.05 dB over the 0.5 dB aim, and the stretch row prints it, since a
+   seventh share (0.2 uW) would break the 8.5 uW.
+
+Operating point with the six-fold first stage
+   At slow_cold the burst bench's operating point then failed again: gmin
+   stepping, source stepping and the 3 ms transient operating point in 1 us
+   steps, which stopped with timestep too small on node ibias. Node sets on
+   the reset and the preamplifier's outputs moved the stop to node vpr, and a
+   supply ramp of 10 or 100 us in the transient operating point did not
+   help. With steps of 100 ns the transient operating point comes up with
+   the reset released, both outputs 0.378 V and DOUT low (run by hand from
+   the bench's deck). Each such operating point takes several minutes at
+   slow_cold.
+
+Trip and release in the noise floor
+   The detect bench (below) with the comparator as built before gave, on
+   nominal devices, a floor of 6.83, 5.84 and 5.89 mV over the idle level
+   at tt, slow_cold and fast_hot with a sigma of 0.70 to 0.83 mV, higher
+   than the 3.5 to 4.9 mV estimated from the back end alone. The release
+   sat below the floor at every corner (margins -2.4 to -0.4 sigma), and at
+   tt and slow_cold DOUT rose twice in the quiet part. A band-pass before
+   the detector was not built: at the signal level where it could sit it
+   needs a resonator of its own, and the higher trip alone reaches the
+   margins.
+
+   The trip and release are raised by an rhigh resistor of 0.39 Mohm between
+   the reference follower and the pair's reference gate, which carries the
+   reference shifter's 9.4 nA and adds 3.7 mV at tt and 5.5 mV at slow_cold.
+   The ratio part of the trip rises with n Ut while rhigh falls with
+   temperature (about -2300 ppm/K) and its slow corner is high, so the mean
+   trip is 12.4 to 12.8 mV at every corner (threshold bench, 10 samples):
+   trip 10.97 to 14.27 mV, release 6.98 mV or more, hysteresis 3.07 mV or
+   more, with a sigma near 0.85 mV. The threshold row's window moved from 4
+   to 12 mV to 9 to 17 mV, the same width, and the release row from 3 to
+   6 mV. With rhigh at its low end at slow_cold and at its high end at
+   fast_hot (run by hand, samples 1 and 2), the trip stays between 9.3 and
+   15.8 mV.
+
+   Attempt 1: the steered hysteresis unit joined the reference gate above
+   the resistor, so its current also crossed it and moved the trip by one
+   unit's drop more than the release, and tt sample 7 stopped with timestep
+   too small at the release (3.137 ms, node ienv). The unit now joins below
+   the resistor, and all 30 threshold runs reach their end. Attempt 2: the
+   first value gave 5.5 mV of offset at slow_cold instead of the 4.9 mV
+   planned, since the small source units run about 10 % high there. It was
+   kept, so that slow_cold with rhigh at its low end still passes.
+
+Bench in noise
+   The detect bench runs the noise deck of the whole receiver first, then the
+   chain alone from the VGA's input, biased by the schematic bias_gen,
+   vref_div and por, with two seeded sources from that deck: the
+   preamplifier's output noise with the burst and the ramp, and the VGA's own
+   noise referred to its input (the noise at the detector input less the
+   preamplifier's share, over the VGA's gain). Each is Gaussian noise shaped
+   with numpy in 0.4 us steps and raised against the droop of straight lines
+   between samples. One 8 ms run holds settling (1.3 ms), a quiet part in
+   noise (1.7 ms), a 2 ms burst and 1 ms after it, 0.5 ms of idle without
+   noise and a 1.5 ms triangle ramp of the carrier, from which the sample's
+   trip and release are read.
+
+   Attempt 1: the ``.noise`` and ``.ac`` sweeps by decades drift 0.24 %
+   apart by 20 MHz, and the grid check refused the run. The spectra are
+   interpolated onto the ac points. Attempt 2: a first timeline with 0.3 ms
+   of idle left about 0.3 mV of the floor in the idle level. Attempt 3: PWL
+   voltage sources put a breakpoint at every noise step, where the solver
+   restarts with a small step, and the chain transient took 15.4
+   CPU-minutes at tt. B sources with the pwl function set no breakpoints and
+   took 11.7 to 12.8 CPU-minutes, but they extend their last segment beyond
+   the table, and in tt and slow_cold sample 2 the noise that ended on a
+   steep segment ramped the VGA's input to its rails after the noise part,
+   so the ramp set no edge. Both ends of each table are now flat.
+
+   The quiet part holds about 11 independent values of the filtered floor,
+   so each sigma, and both margins, carry about 20 % of uncertainty.
+
+Filter bias
+   The passive filter terminated the ILP unit sink with two PMOS diodes that
+   served nothing. The filter has no bias port now, and the ILP sink in the
+   preamplifier's bias block is left open, where it draws no current, until
+   the layout is redone.

@@ -9,7 +9,8 @@ Findings R1 to R11 concern the first circuit. S1 and S2 were found on it
 later. L1 to L8 come from a second review, of the replica, the layout, the
 model and the packet, made on the circuit as built. V1 to V10 come from a
 review of the receiver chain after the preamplifier was drawn, modelled and
-signed off.
+signed off. W1 to W10 come from a review of the chain as built, with runs of
+the detector, filter and comparator in seeded noise.
 
 .. list-table::
    :header-rows: 1
@@ -304,3 +305,77 @@ signed off.
      - The model is to be compared at a strong burst or on the envelope
        level.
      - Pending with the chain model (signoff/pending, chain_model).
+
+   * - W1
+     - The detector rectifies the noise at its input into a floor on
+       ENVF - REFF, and the chain had only been judged without noise. The
+       comparator's trip and release of the time sat inside that floor.
+     - serious
+     - The trip and release were raised by an offset resistor in the
+       comparator (mean trip 12 to 13 mV at every corner, release 8 to 10
+       mV), chosen by the margins of W3.
+     - Rows quiet_noise, quiet_noise_end and the burst_noise rows at every
+       corner with 3 mismatch samples (detect bench).
+   * - W2
+     - The VGA added 1.2 to 1.4 dB to the preamplifier's noise, so the
+       receiver had no margin on 6.0 uV at fast_hot.
+     - serious
+     - The first VGA stage runs at six times a stage's current and area.
+       The VGA now adds 0.51 to 0.55 dB.
+     - Row receiver_noise at every corner (noise bench), and the stretch
+       row vga_added_noise at 0.5 dB.
+   * - W3
+     - A short edge count with fixed noise cannot show a false-alarm rate.
+     - serious
+     - The floor's mean and sigma come from the quiet part of each run in
+       noise, and the trip and release from a noise-free ramp at its end.
+     - Rows trip_margin (at least 4.5 sigma) and release_margin (at least
+       2 sigma) at every corner with 3 samples.
+   * - W4
+     - Rows that pass a DOUT stuck high, and an operating point with the
+       reset asserted.
+     - serious
+     - Every quiet, power-up and gain-change row also requires DOUT low at
+       its end. Every bench that starts from an operating point checks the
+       reset and prints its level (reset_v), and the transient operating
+       point starts from power-up.
+     - Rows quiet_noise_end, burst_noise_end, gain_change_end, and
+       quiet_start (no figure when DOUT ends high).
+   * - W5
+     - A band-pass at the VGA output on tens of nA slews, and an RC load
+       gives no Q near 1.
+     - minor
+     - No band-pass was built. The trip was raised instead, which gave the
+       margins of W3 (design notes, Detection in noise).
+     - Row burst_noise_gain: the burst in noise reaches the detector within
+       1 dB of the .ac gain.
+   * - W6
+     - A bench source with the preamplifier's noise alone leaves out the
+       VGA's share.
+     - serious
+     - The detect bench carries two seeded sources, the preamplifier's
+       output noise and the VGA's own noise referred to its input, both from
+       .noise of the whole receiver in the same run.
+     - Row noise_source_check (within 10 % at the detector's gates).
+   * - W7
+     - The VGA alone takes 1.1 to 1.5 ms to recover from a strong burst.
+     - minor
+     - The overload rows run on the chain as built.
+     - Rows overload_fall and overload_preamp at every corner.
+   * - W8
+     - A floor-tracking reference that starts low locks DOUT high.
+     - minor
+     - No floor-tracking reference was built.
+     - Nothing to cover.
+   * - W9
+     - The passive filter terminated a unit sink that it does not use.
+     - minor
+     - The filter has no bias port. The ILP sink drawn in the
+       preamplifier's bias block is left open until the layout is redone.
+     - The lowpass block bench and the receiver's benches run without it.
+   * - W10
+     - A whole-receiver transient in noise costs more than CI can pay.
+     - serious
+     - The rows in noise run the chain from the VGA's input, with its noise
+       sized in the same bench, and the sources set no breakpoints.
+     - The CI time in the README.

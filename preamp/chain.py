@@ -42,6 +42,17 @@ def checked_point(folder):
     return point
 
 
+def stating_reset(bench):
+    """A bench that starts from the receiver's operating point: checked first, its reset level printed."""
+    def measured(folder):
+        point = checked_point(folder)
+        figures = bench(folder)
+        figures["reset_v"] = point["rst"]
+        return figures
+    measured.__name__ = bench.__name__
+    return measured
+
+
 def edges(time, signal, level):
     """Times of every crossing of a level, each with +1 for a rise and -1 for a fall."""
     time, signal = np.asarray(time), np.asarray(signal)
@@ -89,14 +100,12 @@ def burst_table(folder, extra=()):
 
 
 def burst(folder):
-    checked_point(folder)
     table, start, stop = burst_table(folder)
     covers(table, stop + QUIET_AFTER, "1 ms after the burst")
     return burst_response(logic_edges(table), start, stop, dout_high_at_end(table))
 
 
 def overload(folder):
-    checked_point(folder)
     table, start, stop = burst_table(folder, ["outp", "outn"])
     covers(table, stop + SETTLE_AFTER, "2 ms after the burst")
     figures = burst_response(logic_edges(table), start, stop, dout_high_at_end(table))
@@ -127,7 +136,6 @@ def quiet_start(folder):
 
 
 def gain_step(folder):
-    checked_point(folder)
     table = measure.read_table(folder / "gain.txt", ["time", "vdd_v", "dout", "first_change", "second_change"])
     changes = sorted({float(table["time"][0]), float(table["first_change"][0]), float(table["second_change"][0])})
     covers(table, changes[-1] + QUIET_AFTER, "1 ms after the last GAIN change")
@@ -138,7 +146,6 @@ def gain_step(folder):
 
 
 def power(folder):
-    checked_point(folder)
     table = measure.read_table(folder / "power.txt", ["time", "vdd_v", "idd", "vddh_v", "iddh"])
     time = table["time"]
     start, stop = time[0] + 0.5 * (time[-1] - time[0]), time[-1]
@@ -163,7 +170,6 @@ def stage_responses(path):
 
 def vga_ac(folder):
     """VGA gain at 200 kHz against its setting, each stage's upper edge, and the common-mode gain."""
-    checked_point(folder)
     table = measure.read_table(folder / "vga.txt", ["frequency", "re_vin", "im_vin", "re_vout", "im_vout", "gain_code"])
     code = float(table["gain_code"][0])
     if code not in (0, 1, 2, 3):
@@ -197,7 +203,6 @@ def vga_ac(folder):
 
 def vga_loop(folder):
     """Margin of the load-divider loop of one VGA stage, broken at both load gates at once."""
-    checked_point(folder)
     return post.mode_margins(folder, "mhz", 1e6)
 
 
@@ -222,7 +227,6 @@ def threshold(folder):
 
 def ripple(folder):
     """DOUT under the supply ripple, quiet and then on a burst, and the spur referred to the pins."""
-    checked_point(folder)
     frequency, transfer = post.pin_transfer(folder, "gain.txt")
     gain = 10 ** (measure.gain_db_at(frequency, transfer, CENTRE) / 20)
     table = measure.read_table(folder / "ripple.txt", ["time", "vdd_v", "dout", "vout", "window_start", "window_stop",
@@ -240,7 +244,8 @@ def ripple(folder):
 
 
 BENCHES = {function.__name__: function for function in
-           (burst, overload, quiet_start, gain_step, power, vga_ac, vga_loop, threshold, ripple)}
+           [stating_reset(bench) for bench in (burst, overload, gain_step, power, vga_ac, vga_loop, ripple)] +
+           [quiet_start, threshold]}
 
 
 def main(arguments):

@@ -58,6 +58,13 @@ def test_burst_delays(tmp_path, capsys):
     assert figures["edges"] == 2
 
 
+def test_burst_prints_the_reset_level_of_its_operating_point(tmp_path, capsys):
+    write_burst(tmp_path, [(0.4e-3, 2.6e-3)])
+    write_op(tmp_path, rst=0.012)
+    code, figures, _ = run("burst", tmp_path, capsys)
+    assert code == 0 and figures["reset_v"] == pytest.approx(0.012)
+
+
 def test_burst_takes_the_last_fall_when_dout_chatters(tmp_path, capsys):
     write_burst(tmp_path, [(0.4e-3, 1.0e-3), (1.2e-3, 2.9e-3)])
     code, figures, _ = run("burst", tmp_path, capsys)

@@ -7,10 +7,8 @@ envelope and lowpass block bench: detector step, offset, clamp, filter timing an
 
 * supplies kept apart for the power of each block, bias sinks
 vddenv vddenv 0 {vdd}
-vddlp vddlp 0 {vdd}
 vsupply vsupply 0 {vdd}
 ibenv ibenv 0 25n
-iblp iblp 0 25n
 
 * VGA output, differential around vcm through 1 mohm a side
 * sine is half of VP - VN, 0.16 V peak differential at 200 khz
@@ -32,7 +30,7 @@ rsrcp srcp vp 1meg
 rsrcn srcn vn 1meg
 
 xenv vp vn env ref ibenv vddenv 0 envelope
-xlp env ref envf reff iblp vddlp 0 lowpass
+xlp env ref envf reff 0 lowpass
 
 * wire loads and the comparator's inputs
 cwirep xenv.gatep 0 5f
@@ -43,7 +41,7 @@ ccompenvf envf 0 50f
 ccompreff reff 0 50f
 
 .control
-save v(env) v(ref) v(envf) v(reff) v(vp) v(srcp) v(ibenv) v(iblp) v(vddenv) v(vddlp) i(vddenv) i(vddlp)
+save v(env) v(ref) v(envf) v(reff) v(vp) v(srcp) v(ibenv) v(vddenv) i(vddenv)
 set worst_step = 1000
 set worst_envf_step = 1000
 set worst_idle = 0
@@ -65,10 +63,8 @@ foreach code 30 42 55
   let idlef = (v(envf) - v(reff))*1e3
   let env_cm_v_$suffix = v(envf)
   let ib_env_v = v(ibenv)
-  let ib_lp_v = v(iblp)
   let power_env_uw = -i(vddenv)*v(vddenv)*1e6
-  let power_lp_uw = -i(vddlp)*v(vddlp)*1e6
-  print idle_$suffix idlef env_cm_v_$suffix ib_env_v ib_lp_v power_env_uw power_lp_uw
+  print idle_$suffix idlef env_cm_v_$suffix ib_env_v power_env_uw
   if abs(idle_$suffix) > abs($worst_idle)
     set worst_idle = $&idle
   end

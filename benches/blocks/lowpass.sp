@@ -3,9 +3,6 @@ lowpass block bench: corner, step response, output common mode and noise
 .include circuits/lowpass.spice
 .options method=gear reltol=1e-4 sparse
 
-* supply and bias sink
-vdd vdd 0 {vdd}
-iblp ib 0 25n
 
 * ENV and REF at the detector's idle level, through the 1.4 mohm of its diode loads
 * step is the excursion of ENV above REF, 40 mV at the clamp from 50 us to 1.05 ms
@@ -15,7 +12,7 @@ benv envsrc 0 v = v(level) + v(diff)/2
 bref refsrc 0 v = v(level) - v(diff)/2
 rsrcenv envsrc env 1.4meg
 rsrcref refsrc ref 1.4meg
-xlp env ref envf reff ib vdd 0 lowpass
+xlp env ref envf reff 0 lowpass
 
 * wire loads and the comparator's inputs
 cwireenv env 0 5f
@@ -24,12 +21,10 @@ ccompenvf envf 0 50f
 ccompreff reff 0 50f
 
 .control
-save v(envf) v(reff) v(diff) v(ib) v(vdd) i(vdd)
+save v(envf) v(reff) v(diff)
 op
 let envf_cm_v = v(envf)
-let ib_v = v(ib)
-let power_uw = -i(vdd)*v(vdd)*1e6
-print envf_cm_v ib_v power_uw
+print envf_cm_v
 
 * corner of ENVF - REFF
 ac dec 50 10 1meg

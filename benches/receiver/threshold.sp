@@ -9,7 +9,6 @@ threshold: envelope step that sets and clears DOUT, the detector, filter and com
 * the chain's supplies, its three unit sinks and a released reset
 vdd vdd 0 {vdd}
 isink_envelope ienv 0 25n
-isink_lowpass ilp 0 25n
 isink_comparator icmp 0 25n
 vrst rst 0 0
 
@@ -24,7 +23,7 @@ cwire_p vp 0 10f
 cwire_n vn 0 10f
 
 xenvelope vp vn env ref ienv vdd 0 envelope
-xlowpass env ref envf reff ilp vdd 0 lowpass
+xlowpass env ref envf reff 0 lowpass
 vddh vddh 0 {vddh}
 xcomparator envf reff dout rst icmp vddh vdd 0 comparator
 cload dout 0 20f

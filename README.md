@@ -12,7 +12,7 @@ transistors as schematics and is not drawn yet.
  INP, INN o--[preamp]--OUTP, OUTN--+--[vga: 1 to 4 stages of 12 dB]--VP, VN--[envelope + replica]--ENV, REF--[lowpass]--ENVF, REFF--[comparator]--o DOUT
                                    |        ^ GAIN1..0, RST                                                                          (VDD logic, 20 fF)
                                    +--o OUTP, OUTN (2 pF each, kept as pins)
- IBIAS o--[bias_gen: tenfold mirror, unit sinks IVGA, IENV, ILP, ICMP for the chain]
+ IBIAS o--[bias_gen: tenfold mirror, unit sinks IVGA, IENV, ICMP for the chain (ILP left open)]
  VPR   o--[replica of the input pseudo-resistors]
 ```
 
@@ -20,11 +20,11 @@ transistors as schematics and is not drawn yet.
 
 | Block | File | Contents |
 |---|---|---|
-| `vga_open` | circuits/vga_open.spice | four AC-coupled stages, each an NMOS pair into PMOS loads whose gates see a quarter of the drain swing through a MIM divider, so the gain is a capacitor ratio; the first two stages carry a larger divider capacitor to make up what the output stage loses into the detector; unused stages switched off, their loads held, every stage held during the reset and for 30 to 50 us after a GAIN edge; the output stage's divider loop brought out (DIVP, DIVN to LOADP, LOADN) for its loop bench |
+| `vga_open` | circuits/vga_open.spice | four AC-coupled stages, each an NMOS pair into PMOS loads whose gates see a quarter of the drain swing through a MIM divider, so the gain is a capacitor ratio; the first stage runs at six times a stage's current and area for low noise; the first two stages carry a larger divider capacitor to make up what the output stage loses into the detector; unused stages switched off, their loads held, every stage held during the reset and for 30 to 50 us after a GAIN edge; the output stage's divider loop brought out (DIVP, DIVN to LOADP, LOADN) for its loop bench |
 | `vga` | circuits/vga.spice | `vga_open` with that loop closed, for the block bench |
 | `envelope` | circuits/envelope.spice | AC-coupled PMOS detector pair into logarithmic NMOS loads, an identical idle replica, limiters that clamp ENV - REF to 40 to 49 mV |
-| `lowpass` | circuits/lowpass.spice | passive rhigh and cap_cmim filter near 2.1 kHz on both ENV and REF |
-| `comparator` | circuits/comparator.spice | NMOS pair behind PMOS level shifters on VDDH, trips set by unit counts in a ratio mirror, a steered unit for the hysteresis, DOUT at VDD held low during the reset |
+| `lowpass` | circuits/lowpass.spice | passive rhigh and cap_cmim filter near 2.1 kHz on both ENV and REF, with no bias |
+| `comparator` | circuits/comparator.spice | NMOS pair behind PMOS level shifters on VDDH, trips set by unit counts in a ratio mirror plus an rhigh offset on the reference side that holds the mean trip at 12 to 13 mV over temperature, a steered unit for the hysteresis, DOUT at VDD held low during the reset |
 | `receiver` | circuits/receiver.spice | `preamp_open` with its straps and the chain, with the chain's estimated wire loads and the 0.1 fF coupling budget into the gate nodes and inputs (`receiver_open` leaves the VGA's output-stage loop open) |
 
 Rows of `signoff/receiver.toml`, from `.ci/run` on a clean clone of
@@ -60,9 +60,9 @@ the 20 mV square ripple the chain's spur exceeds its 15 uV budget in three of
 five mismatch samples at tt, and in the worst one (31 uV at the pins, as much
 as the preamplifier's own worst spur) DOUT rises without input and stays
 high. The
-rows in noise, the chain model and packet and the drawn chain are not built
-yet and stand in `signoff/pending` with their reasons, and the attempts are
-in `doc/design_notes.rst`.
+chain model and packet, the long runs in noise and the drawn chain are not
+built yet and stand in `signoff/pending` with their reasons, and the attempts
+are in `doc/design_notes.rst`.
 
 ## Preamplifier
 
@@ -215,6 +215,7 @@ DRC, LVS and the gain of the drawn top cell `preamp`.
 | `make datasheet` | runs the datasheet's benches and the packet, draws its plots into `doc/` and writes `doc/results.rst` from the last `make signoff` (needs matplotlib, which it installs from PyPI) |
 | `make blocks` | runs each block's own bench at the three corners |
 | `make crossings` | runs the block benches and the whole amplifier's ac, noise, startup, bulk_loop and servo_loop benches at the six crossings of the ranges, outside CI |
+| `make ripple-samples` | runs the receiver's ripple bench on five mismatch samples at tt, outside CI |
 
 `signoff` is a tool that this project needs and does not contain; it is
 installed on the machines that build the project. Only its last line,
