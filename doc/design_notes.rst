@@ -825,7 +825,9 @@ Supply ripple
    spur (31 uV worst on its own) carried through the VGA, so the chain adds
    little, and meeting the budget needs a smaller spur in the preamplifier
    or a trip above it. Not mended in this revision; the rows are stretch
-   rows and gate nothing.
+   rows and gate nothing. To save about 50 CPU-minutes of CI, the rows now
+   run nominal devices at every corner, and the five samples at tt run
+   outside CI (``make ripple-samples``).
 
 Planted fault with no figure
    The first chain fault drove the third VGA stage's enable from GAIN0
@@ -902,8 +904,14 @@ Operating point with the six-fold first stage
    supply ramp of 10 or 100 us in the transient operating point did not
    help. With steps of 100 ns the transient operating point comes up with
    the reset released, both outputs 0.378 V and DOUT low (run by hand from
-   the bench's deck). Each such operating point takes several minutes at
-   slow_cold.
+   the bench's deck), but it took 8 to 12 minutes on a loaded machine, and
+   ngspice finds each analysis's operating point anew, so the vga bench at
+   slow_cold and 24 dB ran past its 30 minutes in a CI run that was then
+   stopped. Steps of 500 ns over 1.5 ms, past the reset's release at 0.43 to
+   0.8 ms, give the same point (outputs 0.378 V, reset low) in about two
+   minutes for the burst bench and for that vga run (run by hand). Gmin
+   stepping with a factor of 1.5 or 5 instead of 2 converged for the burst
+   bench's deck, and 3 or 10 did not, so the factor was left at 2.
 
 Trip and release in the noise floor
    The detect bench (below) with the comparator as built before gave, on
