@@ -853,7 +853,7 @@ Noise shifts the idle envelope
    rectifies noise as it rectifies the carrier. The comparator releases at
    3.0 to 6.7 mV over the corners and samples (threshold bench), so in noise
    DOUT may not fall after a burst. Transients carry no device noise, so no
-   row shows it, and it stands in signoff/pending.
+   row showed it until the detect bench (Detection in noise, below).
 
 Replica of the detector
    The detector is AC coupled, so its replica is an identical pair whose

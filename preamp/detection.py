@@ -26,7 +26,7 @@ NOISE_OFFSET = 0.37
 DEFAULT_SEED = 1
 
 # Timeline of the transient, 8.0 ms in all
-# The reset releases 0.43 to 0.76 ms after power-up over the corners, and the VGA's hold and the
+# The reset releases 0.43 to 0.8 ms after power-up over the corners and samples, and the VGA's hold and the
 # filter settle within 0.3 ms after it, so the quiet part starts at 1.3 ms. Noise runs from
 # power-up to the end of the burst's tail. The filter then settles 0.5 ms, 6.5 of its time
 # constants, on the noise-free idle level, which is the reference of the floor and of the trip

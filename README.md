@@ -27,39 +27,61 @@ transistors as schematics and is not drawn yet.
 | `comparator` | circuits/comparator.spice | NMOS pair behind PMOS level shifters on VDDH, trips set by unit counts in a ratio mirror plus an rhigh offset on the reference side that holds the mean trip at 12 to 13 mV over temperature, a steered unit for the hysteresis, DOUT at VDD held low during the reset |
 | `receiver` | circuits/receiver.spice | `preamp_open` with its straps and the chain, with the chain's estimated wire loads and the 0.1 fF coupling budget into the gate nodes and inputs (`receiver_open` leaves the VGA's output-stage loop open) |
 
-Rows of `signoff/receiver.toml`, from `.ci/run` on a clean clone of
-revision 98194ef (the chain as schematics with estimated wire loads,
-behind the extracted preamplifier; the threshold bench runs the detector,
-filter and comparator alone). Gain-setting rows give the worst setting.
+Rows of `signoff/receiver.toml`: the chain as schematics with estimated
+wire loads, behind the extracted preamplifier. The rows marked (A) come from
+the receiver runs of a CI run on a clean clone of revision a98a639 that was
+stopped after the vga bench at slow_cold and 24 dB ran past its time limit
+(its circuits are those of this revision, which changed only the transient
+operating point). The rows marked (B) come from the clean-clone CI run of
+revision 98194ef, before the first VGA stage, the comparator's offset and
+the transient operating point changed, and were not run again for this
+table. Power and the overload at 12 dB and tt were run with `signoff sim` on
+this revision's circuits (C). The detect bench runs the chain from the VGA's
+input in seeded noise, and the threshold bench the detector, filter and
+comparator alone. Gain-setting rows give the worst setting.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| vga_gain (each setting) | within 1.5 dB | 0.47 dB, 48 dB | 0.47 dB, tt, 48 dB (fast_hot 0.41 dB at 24 dB) | met |
-| vga_stage_edge (48 dB) | at least 500 kHz | 647 kHz | 601 kHz, fast_hot | met |
-| vga_common_gain (each setting) | at most 0 dB | -8.8 dB | -5.8 dB, slow_cold, 48 dB | met |
-| pm_vga_loop (output stage, 48 dB) | at least 50 deg | 96.9 deg | 96.9 deg, tt (97.6 slow_cold, 105.9 fast_hot) | met |
-| threshold (10 samples) | 4 to 12 mV | 6.54 to 9.47 mV | 5.75 to 10.56 mV | met |
-| release (10 samples) | at least 3 mV | 3.31 mV | 3.02 mV, slow_cold | met |
-| hysteresis (10 samples) | at least 1 mV | 3.23 mV | 2.73 mV, slow_cold | met |
-| burst_rise (70 uV, 48 dB) | within the 2 ms burst | 0.045 ms | 0.052 ms, slow_cold | met |
-| burst_fall | within 1 ms of the end | 0.17 ms | 0.22 ms, slow_cold | met |
-| burst_edges | 2 edges | 2 | 2 | met |
-| burst_tt | DOUT rise within 2 ms | 0.045 ms | tt only | met |
-| overload_fall (10 mV at 12 dB, 100 mV at 48 dB) | within 1 ms of the end | 0.20 ms (12 dB), 0.34 ms (48 dB) | 0.46 ms, slow_cold, 48 dB | met |
-| overload_preamp, 2 ms after the end | at most 15 mV from mid-rail | 2.11 mV (12 dB), 2.06 mV (48 dB) | 2.26 mV, fast_hot, 12 dB | met |
-| quiet_start (5 samples) | DOUT quiet 1 ms after release, low at the end | no edge | no edge in 14 of 15 runs; slow_cold sample 5 stops in ngspice | pending (tool) |
-| gain_change (either coupling sign) | no DOUT edge after 1 ms | no edge | no edge in 5 of 6 runs; slow_cold with the budget's own sign stops in ngspice | pending (tool) |
-| power_48 | at most 8.5 uW at tt | 7.67 uW | tt only | met |
-| power_settings (12, 24, 36 dB) | printed | 6.95, 7.19, 7.43 uW | tt only | printed |
-| ripple_quiet (5 samples at tt, nominal elsewhere) | no DOUT edge | no edge in 4 of 5 samples | 1 edge, tt sample 3; none at slow_cold and fast_hot (nominal) | stretch |
-| ripple_burst | 70 uV at the opposing phase detected within 0.5 ms | detected in 4 of 5 samples, within 35 to 48 us | missed in tt sample 3, where DOUT was already high | stretch |
-| ripple_spur | at most 15 uV at the pins | 6.2 to 31.1 uV | 31.1 uV, tt sample 3 (11.0 uV slow_cold, 13.2 uV fast_hot, nominal) | stretch |
+| vga_gain (each setting) (A) | within 1.5 dB | 0.63 dB, 12 dB | 0.63 dB, tt, 12 dB; slow_cold at 24 dB not reached | met in 11 of 12 |
+| vga_stage_edge (48 dB) (A) | at least 500 kHz | 644 kHz | 596 kHz, fast_hot | met |
+| vga_common_gain (each setting) (A) | at most 0 dB | -8.7 dB | -3.7 dB, fast_hot, 12 dB | met |
+| pm_vga_loop (output stage, 48 dB) (A) | at least 50 deg | 96.6 deg | 96.6 deg, tt (97.2 slow_cold, 105.6 fast_hot) | met |
+| receiver_noise (48 dB) (A) | at most 6.0 uV | 4.65 uV | 5.40 uV, fast_hot (4.26 slow_cold) | met |
+| vga_added_noise (A) | at most 0.5 dB | 0.52 dB | 0.55 dB, fast_hot (0.50 slow_cold) | stretch, missed |
+| threshold (10 samples) (A) | 9 to 17 mV | 10.47 to 13.45 mV | 10.38 to 13.81 mV | met |
+| release (10 samples) (A) | at least 6 mV | 6.81 mV | 6.37 mV, fast_hot | met |
+| hysteresis (10 samples) (A) | at least 1 mV | 3.61 mV | 3.08 mV, slow_cold | met |
+| noise_source_check (3 samples) (A) | within 10 % | -1.5 to -0.5 % | -3.1 %, fast_hot | met in the 5 runs reached |
+| trip_margin (3 samples) (A) | at least 4.5 sigma | 10.3 to 12.0 | 10.3, tt (15.4 slow_cold, 13.9 fast_hot) | met in the 5 runs reached |
+| release_margin (3 samples) (A) | at least 2 sigma | 4.47 to 6.94 | 4.47, tt (8.8 slow_cold, 7.9 fast_hot) | met in the 5 runs reached |
+| quiet_noise, quiet_noise_end (3 samples) (A) | no DOUT edge after settling, low at the end | no edge, low | no edge, low | met in the 5 runs reached |
+| burst_noise rows (3 samples) (A) | rise within the burst, high through its last ms, fall within 1 ms, no other edge, low at the end | rise 0.040 to 0.053 ms, fall 0.13 to 0.18 ms | fall 0.20 ms, slow_cold | met in the 5 runs reached |
+| burst_noise_gain (3 samples) (A) | within 1 dB of the .ac gain | 0.00 to 0.08 dB | 0.11 dB, slow_cold | met in the 5 runs reached |
+| burst_rise (70 uV, 48 dB) (B) | within the 2 ms burst | 0.045 ms | 0.052 ms, slow_cold | met |
+| burst_fall (B) | within 1 ms of the end | 0.17 ms | 0.22 ms, slow_cold | met |
+| burst_edges (B) | 2 edges | 2 | 2 | met |
+| overload_fall (B; C at 12 dB, tt) | within 1 ms of the end | 0.16 ms (12 dB, C), 0.34 ms (48 dB) | 0.46 ms, slow_cold, 48 dB | met |
+| overload_preamp, 2 ms after the end (B; C at 12 dB, tt) | at most 15 mV from mid-rail | 2.1 mV (12 dB, C), 2.06 mV (48 dB) | 2.26 mV, fast_hot, 12 dB | met |
+| quiet_start (5 samples) | DOUT quiet 1 ms after release, low at the end | no edge | slow_cold sample 4 stops in ngspice (sim of a98a639) | pending (tool) |
+| gain_change, gain_change_end (either coupling sign) | no DOUT edge after 1 ms, low at the end | no edge, low (C) | both slow_cold runs stop in ngspice at 249.6 us (C) | pending (tool) |
+| power_48 (C) | at most 8.5 uW at tt | 8.42 uW | tt only | met |
+| ripple rows (nominal devices) (B) | printed | see below | | stretch |
 
-The ripple rows are stretch rows: they are printed and gate nothing. Under
-the 20 mV square ripple the chain's spur exceeds its 15 uV budget in three of
-five mismatch samples at tt, and in the worst one (31 uV at the pins, as much
-as the preamplifier's own worst spur) DOUT rises without input and stays
-high. The
+The threshold bench's spread (10 samples at each corner, (A)) puts the
+3-sigma range of the trip at 9.8 to 15.3 mV at tt, 10.1 to 15.8 mV at
+slow_cold and 9.7 to 15.1 mV at fast_hot, and the release 3 sigma below its
+mean at 6.2, 7.0 and 5.8 mV. The noise floor of ENVF - REFF with no signal
+(detect bench, (A)) lies 4.6 to 5.5 mV over the idle level with a sigma of
+0.50 to 0.74 mV, so a chip at the release's 3-sigma edge at fast_hot keeps
+about 1.7 floor sigmas of release margin.
+
+The ripple rows are stretch rows: they are printed and gate nothing, and in
+CI they run nominal devices at every corner. In the CI run of 98194ef, with
+five mismatch samples at tt (now `make ripple-samples`), the chain's spur
+under the 20 mV square ripple exceeded its 15 uV budget in three of them,
+and in the worst one (31 uV at the pins, as much as the preamplifier's own
+worst spur) DOUT rose without input and stayed high. On nominal devices the
+spur was 12.1 uV at tt, 11.0 uV at slow_cold and 13.2 uV at fast_hot. The
 chain model and packet, the long runs in noise and the drawn chain are not
 built yet and stand in `signoff/pending` with their reasons, and the attempts
 are in `doc/design_notes.rst`.
@@ -225,22 +247,19 @@ in `SIGNOFF PASS`.
 
 CI installs numpy, pytest, klayout and matplotlib from PyPI, and `make` and `patch` from
 Debian where they are missing, and needs ngspice, OpenVAF and signoff on the
-machine. The last whole CI run, on a clean clone of revision 98194ef with 8
-cores, took 62 min of wall time and 398 CPU-minutes, twice its 30 minute aim.
-The preamplifier's two configurations took about 17 min of it. The
-receiver's configuration takes the rest, and its cost is in the transients
-behind the extracted preamplifier, about 30 ms a step: the three overload
-runs at 100 mV and 48 dB take 28 to 30 min each on one core, the three at
-10 mV and 12 dB 12 to 15 min, the seven ripple runs about 9 min, and the
-three bursts about 11 min. That CI run ended SIGNOFF FAIL for the receiver,
-because the planted fault of that revision (a stage enable on the wrong gain
-bit) left the VGA's operating point out of its window, which gives no figure
-rather than a failed one. It was replaced by the fault
-`cross_divider_on_own_drain`. Under `signoff run signoff/receiver.toml
---only faults` its vga bench gave figures at all 12 corner and setting cases,
-5.2 to 22.1 dB from the setting against 1.5 dB. That run was stopped while it
-simulated the clean baseline again, so signoff's own verdict on the new fault
-was not reached, and the whole CI was not run again after that change.
+machine. The CI run at the landing of revision fd5dd65 passed in 53 min.
+The last whole CI run with its times recorded, on a clean clone of revision
+98194ef with 8 cores, took 62 min of wall time and 398 CPU-minutes. The
+preamplifier's two configurations took about 17 min of it. The receiver's
+configuration took the rest, mostly in transients behind the extracted
+preamplifier: the three overload runs at 100 mV and 48 dB 28 to 30 min each
+on one core, the three at 10 mV and 12 dB 12 to 15 min, the seven ripple
+runs about 9 min each (four of them have left CI since), and the three
+bursts about 11 min. The detect bench adds 9 runs of 13 to 16 CPU-minutes,
+and its noise deck takes about 10 more at slow_cold where its operating
+points fall back to the transient one. CI therefore stays well above the
+200 CPU-minutes that fit a 2-core machine in 120 minutes, which stands in
+`signoff/pending`.
 
 ## Layout of the repository
 
