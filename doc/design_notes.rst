@@ -770,7 +770,10 @@ Timestep too small on IBIAS
    the run with the opposite sign through, but not the other, and took the
    vga bench's operating point at slow_cold and 12 dB away, so it was
    reverted. A pad capacitance of 1 pF on IBIAS (run by hand on quiet sample
-   4) moved the stop to 0.776 ms.
+   4) moved the stop to 0.776 ms. The detect bench's chain transient, which
+   has the schematic bias blocks and no preamplifier, stopped the same way in
+   fast_hot sample 2 at 7.71 ms, on the noise-free ramp (CI run of revision
+   04654f7), so its rows stand in signoff/pending as well.
 
 Threshold samples stopped at the comparator's release
    With ``noopiter`` and ``gminfactor=2`` for the whole configuration, the

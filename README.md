@@ -51,12 +51,12 @@ comparator alone. Gain-setting rows give the worst setting.
 | threshold (10 samples) (A) | 9 to 17 mV | 10.47 to 13.45 mV | 10.38 to 13.81 mV | met |
 | release (10 samples) (A) | at least 6 mV | 6.81 mV | 6.37 mV, fast_hot | met |
 | hysteresis (10 samples) (A) | at least 1 mV | 3.61 mV | 3.08 mV, slow_cold | met |
-| noise_source_check (3 samples) (A) | within 10 % | -1.5 to -0.5 % | -3.1 %, fast_hot | met in the 5 runs reached |
-| trip_margin (3 samples) (A) | at least 4.5 sigma | 10.3 to 12.0 | 10.3, tt (15.4 slow_cold, 13.9 fast_hot) | met in the 5 runs reached |
-| release_margin (3 samples) (A) | at least 2 sigma | 4.47 to 6.94 | 4.47, tt (8.8 slow_cold, 7.9 fast_hot) | met in the 5 runs reached |
-| quiet_noise, quiet_noise_end (3 samples) (A) | no DOUT edge after settling, low at the end | no edge, low | no edge, low | met in the 5 runs reached |
-| burst_noise rows (3 samples) (A) | rise within the burst, high through its last ms, fall within 1 ms, no other edge, low at the end | rise 0.040 to 0.053 ms, fall 0.13 to 0.18 ms | fall 0.20 ms, slow_cold | met in the 5 runs reached |
-| burst_noise_gain (3 samples) (A) | within 1 dB of the .ac gain | 0.00 to 0.08 dB | 0.11 dB, slow_cold | met in the 5 runs reached |
+| noise_source_check (3 samples) (A) | within 10 % | -1.5 to -0.5 % | -3.1 %, fast_hot | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
+| trip_margin (3 samples) (A) | at least 4.5 sigma | 10.3 to 12.0 | 10.3, tt (15.4 slow_cold, 13.9 fast_hot) | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
+| release_margin (3 samples) (A) | at least 2 sigma | 4.47 to 6.94 | 4.47, tt (8.8 slow_cold, 7.9 fast_hot) | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
+| quiet_noise, quiet_noise_end (3 samples) (A) | no DOUT edge after settling, low at the end | no edge, low | no edge, low | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
+| burst_noise rows (3 samples) (A) | rise within the burst, high through its last ms, fall within 1 ms, no other edge, low at the end | rise 0.040 to 0.053 ms, fall 0.13 to 0.18 ms | fall 0.20 ms, slow_cold | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
+| burst_noise_gain (3 samples) (A) | within 1 dB of the .ac gain | 0.00 to 0.08 dB | 0.11 dB, slow_cold | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
 | burst_rise (70 uV, 48 dB) (B) | within the 2 ms burst | 0.045 ms | 0.052 ms, slow_cold | met |
 | burst_fall (B) | within 1 ms of the end | 0.17 ms | 0.22 ms, slow_cold | met |
 | burst_edges (B) | 2 edges | 2 | 2 | met |
