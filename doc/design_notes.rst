@@ -773,7 +773,9 @@ Timestep too small on IBIAS
    4) moved the stop to 0.776 ms. The detect bench's chain transient, which
    has the schematic bias blocks and no preamplifier, stopped the same way in
    fast_hot sample 2 at 7.71 ms, on the noise-free ramp (CI run of revision
-   04654f7), so its rows stand in signoff/pending as well.
+   04654f7), so its rows stand in signoff/pending as well. In that CI run all
+   15 quiet runs and both slow_cold gain-step runs reached their end, and
+   the gain-step run at tt with the budget's own sign stopped at 245.9 us.
 
 Threshold samples stopped at the comparator's release
    With ``noopiter`` and ``gminfactor=2`` for the whole configuration, the

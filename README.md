@@ -51,19 +51,19 @@ comparator alone. Gain-setting rows give the worst setting.
 | threshold (10 samples) (A) | 9 to 17 mV | 10.47 to 13.45 mV | 10.38 to 13.81 mV | met |
 | release (10 samples) (A) | at least 6 mV | 6.81 mV | 6.37 mV, fast_hot | met |
 | hysteresis (10 samples) (A) | at least 1 mV | 3.61 mV | 3.08 mV, slow_cold | met |
-| noise_source_check (3 samples) (A) | within 10 % | -1.5 to -0.5 % | -3.1 %, fast_hot | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
-| trip_margin (3 samples) (A) | at least 4.5 sigma | 10.3 to 12.0 | 10.3, tt (15.4 slow_cold, 13.9 fast_hot) | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
-| release_margin (3 samples) (A) | at least 2 sigma | 4.47 to 6.94 | 4.47, tt (8.8 slow_cold, 7.9 fast_hot) | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
-| quiet_noise, quiet_noise_end (3 samples) (A) | no DOUT edge after settling, low at the end | no edge, low | no edge, low | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
-| burst_noise rows (3 samples) (A) | rise within the burst, high through its last ms, fall within 1 ms, no other edge, low at the end | rise 0.040 to 0.053 ms, fall 0.13 to 0.18 ms | fall 0.20 ms, slow_cold | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
-| burst_noise_gain (3 samples) (A) | within 1 dB of the .ac gain | 0.00 to 0.08 dB | 0.11 dB, slow_cold | met where run; pending (tool), fast_hot sample 2 stops in ngspice |
+| noise_source_check (3 samples, CI of 04654f7) | within 10 % | -1.5 to -0.5 % | -4.2 %, slow_cold | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
+| trip_margin (3 samples, CI of 04654f7) | at least 4.5 sigma | 10.3 to 12.0 | 10.3, tt (14.8 slow_cold, 11.6 fast_hot) | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
+| release_margin (3 samples, CI of 04654f7) | at least 2 sigma | 4.47 to 6.94 | 4.47, tt (8.6 slow_cold, 5.0 fast_hot) | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
+| quiet_noise, quiet_noise_end (3 samples, CI of 04654f7) | no DOUT edge after settling, low at the end | no edge, low | no edge, low | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
+| burst_noise rows (3 samples, CI of 04654f7) | rise within the burst, high through its last ms, fall within 1 ms, no other edge, low at the end | rise 0.040 to 0.053 ms, fall 0.13 to 0.18 ms | rise 0.073 ms, fall 0.20 ms, slow_cold | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
+| burst_noise_gain (3 samples, CI of 04654f7) | within 1 dB of the .ac gain | 0.00 to 0.09 dB | 0.27 dB, slow_cold | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
 | burst_rise (70 uV, 48 dB) (B) | within the 2 ms burst | 0.045 ms | 0.052 ms, slow_cold | met |
 | burst_fall (B) | within 1 ms of the end | 0.17 ms | 0.22 ms, slow_cold | met |
 | burst_edges (B) | 2 edges | 2 | 2 | met |
 | overload_fall (B; C at 12 dB, tt) | within 1 ms of the end | 0.16 ms (12 dB, C), 0.34 ms (48 dB) | 0.46 ms, slow_cold, 48 dB | met |
 | overload_preamp, 2 ms after the end (B; C at 12 dB, tt) | at most 15 mV from mid-rail | 2.1 mV (12 dB, C), 2.06 mV (48 dB) | 2.26 mV, fast_hot, 12 dB | met |
-| quiet_start (5 samples) | DOUT quiet 1 ms after release, low at the end | no edge | slow_cold sample 4 stops in ngspice (sim of a98a639) | pending (tool) |
-| gain_change, gain_change_end (either coupling sign) | no DOUT edge after 1 ms, low at the end | no edge, low (C) | both slow_cold runs stop in ngspice at 249.6 us (C) | pending (tool) |
+| quiet_start (5 samples) | DOUT quiet 1 ms after release, low at the end | no edge | no edge in all 15 runs (CI of 04654f7) | met |
+| gain_change, gain_change_end (either coupling sign) | no DOUT edge after 1 ms, low at the end | no edge, low (one sign) | tt with the budget's own sign stops in ngspice at 245.9 us; the other 5 runs met (CI of 04654f7) | pending (tool) |
 | power_48 (C) | at most 8.5 uW at tt | 8.42 uW | tt only | met |
 | ripple rows (nominal devices) (B) | printed | see below | | stretch |
 
@@ -71,8 +71,8 @@ The threshold bench's spread (10 samples at each corner, (A)) puts the
 3-sigma range of the trip at 9.8 to 15.3 mV at tt, 10.1 to 15.8 mV at
 slow_cold and 9.7 to 15.1 mV at fast_hot, and the release 3 sigma below its
 mean at 6.2, 7.0 and 5.8 mV. The noise floor of ENVF - REFF with no signal
-(detect bench, (A)) lies 4.6 to 5.5 mV over the idle level with a sigma of
-0.50 to 0.74 mV, so a chip at the release's 3-sigma edge at fast_hot keeps
+(detect bench, CI of 04654f7) lies 4.5 to 5.5 mV over the idle level with a
+sigma of 0.50 to 0.74 mV, so a chip at the release's 3-sigma edge at fast_hot keeps
 about 1.7 floor sigmas of release margin.
 
 The ripple rows are stretch rows: they are printed and gate nothing, and in
