@@ -64,7 +64,7 @@ comparator alone. Gain-setting rows give the worst setting.
 | overload_preamp, 2 ms after the end (B; C at 12 dB, tt) | at most 15 mV from mid-rail | 2.1 mV (12 dB, C), 2.06 mV (48 dB) | 2.26 mV, fast_hot, 12 dB | met |
 | quiet_start (5 samples) | DOUT quiet 1 ms after release, low at the end | no edge | no edge in all 15 runs (CI of 04654f7) | met |
 | gain_change, gain_change_end (either coupling sign) | no DOUT edge after 1 ms, low at the end | no edge, low (one sign) | tt with the budget's own sign stops in ngspice at 245.9 us; the other 5 runs met (CI of 04654f7) | pending (tool) |
-| power_48 (C) | at most 8.5 uW at tt | 8.42 uW | tt only | met |
+| power_48 (CI of 04654f7) | at most 8.5 uW at tt | 8.40 uW | tt only | met |
 | ripple rows (nominal devices) (B) | printed | see below | | stretch |
 
 The threshold bench's spread (10 samples at each corner, (A)) puts the
