@@ -57,9 +57,9 @@ comparator alone. Gain-setting rows give the worst setting.
 | quiet_noise, quiet_noise_end (3 samples, CI of 04654f7) | no DOUT edge after settling, low at the end | no edge, low | no edge, low | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
 | burst_noise rows (3 samples, CI of 04654f7) | rise within the burst, high through its last ms, fall within 1 ms, no other edge, low at the end | rise 0.040 to 0.053 ms, fall 0.13 to 0.18 ms | rise 0.073 ms, fall 0.20 ms, slow_cold | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
 | burst_noise_gain (3 samples, CI of 04654f7) | within 1 dB of the .ac gain | 0.00 to 0.09 dB | 0.27 dB, slow_cold | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
-| burst_rise (70 uV, 48 dB) (B) | within the 2 ms burst | 0.045 ms | 0.052 ms, slow_cold | met |
-| burst_fall (B) | within 1 ms of the end | 0.17 ms | 0.22 ms, slow_cold | met |
-| burst_edges (B) | 2 edges | 2 | 2 | met |
+| burst_rise (70 uV, 48 dB, CI of 04654f7) | within the 2 ms burst | 0.060 ms | 0.079 ms, slow_cold | met |
+| burst_fall (CI of 04654f7) | within 1 ms of the end | 0.12 ms | 0.15 ms, slow_cold | met |
+| burst_edges (CI of 04654f7) | 2 edges | 2 | 2 | met |
 | overload_fall (B; C at 12 dB, tt) | within 1 ms of the end | 0.16 ms (12 dB, C), 0.34 ms (48 dB) | 0.46 ms, slow_cold, 48 dB | met |
 | overload_preamp, 2 ms after the end (B; C at 12 dB, tt) | at most 15 mV from mid-rail | 2.1 mV (12 dB, C), 2.06 mV (48 dB) | 2.26 mV, fast_hot, 12 dB | met |
 | quiet_start (5 samples) | DOUT quiet 1 ms after release, low at the end | no edge | no edge in all 15 runs (CI of 04654f7) | met |
