@@ -60,8 +60,8 @@ comparator alone. Gain-setting rows give the worst setting.
 | burst_rise (70 uV, 48 dB, CI of 04654f7) | within the 2 ms burst | 0.060 ms | 0.079 ms, slow_cold | met |
 | burst_fall (CI of 04654f7) | within 1 ms of the end | 0.12 ms | 0.15 ms, slow_cold | met |
 | burst_edges (CI of 04654f7) | 2 edges | 2 | 2 | met |
-| overload_fall (12 dB: CI of 04654f7; 48 dB: B) | within 1 ms of the end | 0.16 ms (12 dB), 0.34 ms (48 dB) | 0.20 ms at 12 dB, slow_cold; 0.46 ms at 48 dB, slow_cold (B) | met |
-| overload_preamp, 2 ms after the end (12 dB: CI of 04654f7; 48 dB: B) | at most 15 mV from mid-rail | 2.11 mV (12 dB), 2.06 mV (48 dB) | 2.27 mV, fast_hot, 12 dB | met |
+| overload_fall (CI of 04654f7; slow_cold at 48 dB from B) | within 1 ms of the end | 0.16 ms (12 dB), 0.29 ms (48 dB) | 0.46 ms at 48 dB, slow_cold (B); 0.20 ms at 12 dB, slow_cold | met |
+| overload_preamp, 2 ms after the end (CI of 04654f7; slow_cold at 48 dB from B) | at most 15 mV from mid-rail | 2.11 mV (12 dB), 2.06 mV (48 dB) | 2.27 mV, fast_hot, 12 dB | met |
 | quiet_start (5 samples) | DOUT quiet 1 ms after release, low at the end | no edge | no edge in all 15 runs (CI of 04654f7) | met |
 | gain_change, gain_change_end (either coupling sign) | no DOUT edge after 1 ms, low at the end | no edge, low (one sign) | tt with the budget's own sign stops in ngspice at 245.9 us; the other 5 runs met (CI of 04654f7) | pending (tool) |
 | power_48 (CI of 04654f7) | at most 8.5 uW at tt | 8.40 uW | tt only | met |
