@@ -7,7 +7,7 @@ CROSSINGS := ss_hot ff_hot_low tt_cold_narrow tt_hot_narrow ss_bcs ff_wcs
 AMPLIFIER_BENCHES := ac noise startup bulk_loop servo_loop
 DATASHEET_BENCHES := ac noise startup cap_loop bulk_loop ripple
 
-.PHONY: all check test model packet datasheet layout picture coupling signoff sim budget blocks crossings crossing-blocks ripple-samples clean
+.PHONY: all check test model packet datasheet layout picture coupling signoff sim budget blocks crossings crossing-blocks ripple-samples long-runs clean
 
 all: check
 
@@ -79,6 +79,13 @@ budget: layout model $(SPICEINIT)
 # the receiver's ripple rows on five mismatch samples at tt, outside CI
 ripple-samples: layout model
 	signoff sim signoff/receiver.toml ripple --corner tt --samples 5 -j 5 --out build/ripple-samples
+
+# the receiver's long runs in noise on nominal devices, outside CI: 50 ms of quiet at tt and
+# slow_cold with DOUT's edges counted, and a 10-bit on-off keyed pattern at 70 uV and 250 b/s at
+# the same corners, read in the middle of each bit; about 70 to 90 CPU-minutes a run
+long-runs: layout model
+	signoff sim signoff/long/receiver_long.toml long_quiet long_pattern --corner tt,slow_cold -j 4 \
+	  --out build/long-runs
 
 # every block bench at every corner named in the argument
 # A run fails on a non-zero exit, an ngspice error or a bench that printed no figure.

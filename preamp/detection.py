@@ -158,9 +158,9 @@ def noise_seed():
     return int(text)
 
 
-def sources(frequency, preamp, vga, seed, step=NOISE_STEP):
+def sources(frequency, preamp, vga, seed, step=NOISE_STEP, stop=TIMELINE["noise_stop"]):
     """Both noise records on one grid, offset from the signal's breakpoints, and zero from the noise's end."""
-    count = int(math.ceil(TIMELINE["noise_stop"] / step))
+    count = int(math.ceil(stop / step))
     times = (np.arange(count + 1) + NOISE_OFFSET) * step
     records = []
     for label, density in enumerate((preamp, vga), 1):
@@ -268,35 +268,45 @@ def figures_of(table, expected_gate_rms, burst_in, vga_gain):
     return figures
 
 
-def run(header, netlist, folder):
+def receiver_noise(header, netlist, folder):
+    """Sizes from the receiver's noise deck at this corner: both noise densities referred to the VGA
+    input, the burst at the VGA input for 70 uV at the pins, the VGA gain and the gates' rms."""
     folder = Path(folder)
-    noise_folder, chain_folder = folder / "noise", folder / "chain"
-    noise_folder.mkdir(parents=True, exist_ok=True)
-    chain_folder.mkdir(parents=True, exist_ok=True)
-
-    # receiver noise and transfers
-    spice.simulate(noise_folder, "noise", header, noise_body(netlist))
-    chain.checked_point(noise_folder)
-    frequency, transfer, density = spectra(noise_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.simulate(folder, "noise", header, noise_body(netlist))
+    chain.checked_point(folder)
+    frequency, transfer, density = spectra(folder)
     pin_gain = abs(transfer["vout"] / transfer["vin"])
     vga = transfer["vdet"] / transfer["vout"]
-    burst_in = PIN_AMPLITUDE * 10 ** (measure.gain_db_at(frequency, pin_gain, CENTRE) / 20)
-    vga_gain = measure.gain_db_at(frequency, vga, CENTRE)
-    vga_noise = vga_input_noise(density["detector"], density["preamp"], vga)
-
     # both records from the Nyquist frequency of the step down to the sweep's start
     band = (frequency[0], 0.5 / NOISE_STEP)
-    expected_gate_rms = measure.band_rms(frequency, density["gates"], *band, points=100001)
-    times, records = sources(frequency, density["preamp"], vga_noise, noise_seed())
-    sources_file(chain_folder, times, records, burst_in, RAMP_PEAK / 10 ** (vga_gain / 20))
+    return {"frequency": frequency, "preamp": density["preamp"],
+            "vga": vga_input_noise(density["detector"], density["preamp"], vga),
+            "burst_in": PIN_AMPLITUDE * 10 ** (measure.gain_db_at(frequency, pin_gain, CENTRE) / 20),
+            "vga_gain": measure.gain_db_at(frequency, vga, CENTRE),
+            "gate_rms": measure.band_rms(frequency, density["gates"], *band, points=100001)}
+
+
+def timed_simulation(folder, name, header, body, label):
+    """One ngspice run, with the CPU time that it took printed."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.simulate(folder, name, header, body)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"{label}: the chain transient took {cpu / 60:.1f} CPU-minutes", file=sys.stderr)
+
+
+def run(header, netlist, folder):
+    folder = Path(folder)
+    chain_folder = folder / "chain"
+    chain_folder.mkdir(parents=True, exist_ok=True)
+    sizes = receiver_noise(header, netlist, folder / "noise")
+    times, records = sources(sizes["frequency"], sizes["preamp"], sizes["vga"], noise_seed())
+    sources_file(chain_folder, times, records, sizes["burst_in"], RAMP_PEAK / 10 ** (sizes["vga_gain"] / 20))
 
     # the chain in noise
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.simulate(chain_folder, "detect_chain", header, "\n".join(rooted(deck_body(CHAIN_DECK))))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    print(f"detect: the chain transient took {cpu / 60:.1f} CPU-minutes", file=sys.stderr)
+    timed_simulation(chain_folder, "detect_chain", header, "\n".join(rooted(deck_body(CHAIN_DECK))), "detect")
     table = measure.read_table(chain_folder / "detect.txt", DETECT)
-    return figures_of(table, expected_gate_rms, burst_in, vga_gain)
+    return figures_of(table, sizes["gate_rms"], sizes["burst_in"], sizes["vga_gain"])
 
 
 def main():
