@@ -984,3 +984,32 @@ Filter bias
    served nothing. The filter has no bias port now, and the ILP sink in the
    preamplifier's bias block is left open, where it draws no current, until
    the layout is redone.
+
+Operating point at slow_cold
+   The CI run of revision a6ccd0d failed on the chain's circuit fault
+   cross_divider_on_own_drain: with the patch, the vga bench at slow_cold and
+   48 dB gave no value, since gmin stepping failed and the transient
+   fallback stopped with timestep too small, every node at NaN. A capacitor
+   changes nothing in the DC equations, so the faulty VGA has the same
+   operating point as the good one; only the solver's path differs. Run by
+   hand on a patched copy (signoff sim, vga, slow_cold):
+
+   - Supplies ramped over 20 us in the transient fallback: gmin stepping
+     still failed and the fallback stopped again.
+   - The first plain Newton solve switched on (optran 1 1 1): 48 dB passed,
+     but 24 and 36 dB at slow_cold then failed gmin stepping and fell back.
+   - The fallback alone, without gmin or source stepping, in steps of
+     500 ns: tt at 48 dB stopped with timestep too small; in steps of
+     100 ns it passed, but each operating point took 170 CPU-seconds, and
+     with gmin stepping before it the fallback stopped from the NaN state.
+   - rshunt raised from 1 fS to 1 pS a node, the gmin across each junction:
+     gmin stepping converged in 5 s at 48 dB on both the good and the faulty
+     VGA, and all 12 vga runs of the faulty VGA give a value (5.4 to 22.2 dB
+     below each setting), so the fault is caught. On the good VGA the vga
+     and vga_loop rows moved by at most 0.1 dB, 1 kHz and 0.1 degree
+     against the CI of revision 04654f7. At slow_cold and 36 dB gmin
+     stepping still fails, and the transient fallback reaches the point.
+
+   The shunt is far below every resistance of the chain: the highest, the
+   VGA's load-gate pseudo-resistors and the filter's 6.6 Mohm, carry it
+   with under 0.1 % of their current.
