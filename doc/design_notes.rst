@@ -1006,10 +1006,10 @@ Operating point at slow_cold
      gmin stepping converged in 5 s at 48 dB on both the good and the faulty
      VGA, and all 12 vga runs of the faulty VGA give a value (5.4 to 22.2 dB
      below each setting), so the fault is caught. On the good VGA the vga
-     and vga_loop rows moved by at most 0.1 dB, 1 kHz and 0.1 degree
-     against the CI of revision 04654f7. At slow_cold and 36 dB gmin
-     stepping still fails, and the transient fallback reaches the point.
+     and vga_loop figures at the three corners (run by hand) differ from the
+     README's figures of the CI run of revision a98a639 by at most 0.01 dB,
+     1 kHz and 0.1 degree. At slow_cold and 36 dB gmin stepping still fails,
+     and the transient fallback reaches the point.
 
-   The shunt is far below every resistance of the chain: the highest, the
-   VGA's load-gate pseudo-resistors and the filter's 6.6 Mohm, carry it
-   with under 0.1 % of their current.
+   The whole receiver configuration runs with the new shunt in the landing
+   CI run; its figures replace the README's as they come.
