@@ -1013,3 +1013,13 @@ Operating point at slow_cold
 
    The whole receiver configuration runs with the new shunt in the landing
    CI run; its figures replace the README's as they come.
+
+   The gain-step runs at slow_cold then stopped with timestep too small at
+   249.6 and 250.2 us, where both hold timers' first inverters switch
+   together 50 us after the GAIN step, which the 1 fS shunt had carried
+   through; tt and fast_hot reached their end with no DOUT edge. That run
+   to 320 us, repeated with one setting changed each time (signoff sim's
+   deck, run by hand): reltol 1e-3, trtol 1, a shunt of 0.1 or 10 pS all
+   passed the hold's end, and pivtol at its default stopped at the same
+   time. The stop follows the solver's path, not a node that the circuit
+   drives without limit, and stands in signoff/pending as a tool row.
