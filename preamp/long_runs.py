@@ -82,7 +82,9 @@ def quiet_figures(table, stop):
     highest excursion over its own mean in that time (this run has no noise-free idle level)."""
     settled(table, stop)
     edges = [at for at, _ in chain.logic_edges(table) if at >= SETTLE_STOP]
-    values = detection.uniform(table["time"], table["difference"], SETTLE_STOP, stop)
+    # the transient's last point may fall a rounding step short of the stop time
+    end = min(stop, float(table["time"][-1]))
+    values = detection.uniform(table["time"], table["difference"], SETTLE_STOP, end)
     return {"quiet_ms": (stop - SETTLE_STOP) * 1e3, "quiet_edges": float(len(edges)),
             "dout_high_at_end": float(chain.dout_high_at_end(table)),
             "floor_sigma_mv": float(np.std(values)) * 1e3, "floor_peak_mv": float(np.max(values) - np.mean(values)) * 1e3}

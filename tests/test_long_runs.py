@@ -60,6 +60,9 @@ def test_quiet_edges_are_counted_from_the_quiet_start():
     quiet = long_runs.quiet_figures(run_table([(0.8e-3, 1.0e-3)], stop), stop)
     assert (quiet["quiet_edges"], quiet["dout_high_at_end"]) == (0, 0)
     assert quiet["floor_sigma_mv"] == pytest.approx(0.5, rel=0.01)
+    short = run_table([], stop)
+    short["time"][-1] = stop * (1 - 1e-9)
+    assert long_runs.quiet_figures(short, stop)["quiet_edges"] == 0
     noisy = long_runs.quiet_figures(run_table([(2e-3, 2.1e-3), (3e-3, 3.05e-3), (4.5e-3, stop + 1e-3)], stop), stop)
     assert (noisy["quiet_edges"], noisy["dout_high_at_end"]) == (5, 1)
 
