@@ -979,6 +979,20 @@ Bench in noise
    The quiet part holds about 11 independent values of the filtered floor,
    so each sigma, and both margins, carry about 20 % of uncertainty.
 
+Long runs
+   ``make long-runs`` runs the chain of the detect bench for 51.3 ms with no
+   signal, and for 43 ms with the bits 1011001101 at 250 b/s, at tt and
+   slow_cold on nominal devices, through a configuration that includes the
+   receiver's and adds two command benches that no row judges. The bursts
+   are pairs of sine sources of whole cycles, one pair a run of ones. The
+   records of both noise sources are as long as the run, about 128000 points
+   a source for the quiet run. Each run took 45 to 55 CPU-minutes.
+
+   Attempt 1: the quiet runs gave no figure, since the window of the floor
+   ended at the stop time and the transient's last point fell a rounding
+   step short of it. The window now ends at the last point, with a test, and
+   both tables were read again (README).
+
 Filter bias
    The passive filter terminated the ILP unit sink with two PMOS diodes that
    served nothing. The filter has no bias port now, and the ILP sink in the

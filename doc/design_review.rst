@@ -330,7 +330,9 @@ the detector, filter and comparator in seeded noise.
      - The floor's mean and sigma come from the quiet part of each run in
        noise, and the trip and release from a noise-free ramp at its end.
      - Rows trip_margin (at least 4.5 sigma) and release_margin (at least
-       2 sigma) at every corner with 3 samples.
+       2 sigma) at every corner with 3 samples, and 50 ms of quiet in noise
+       at tt and slow_cold outside CI (make long-runs, no DOUT edge; figures
+       in the README).
    * - W4
      - Rows that pass a DOUT stuck high, and an operating point with the
        reset asserted.

@@ -82,9 +82,30 @@ under the 20 mV square ripple exceeded its 15 uV budget in three of them,
 and in the worst one (31 uV at the pins, as much as the preamplifier's own
 worst spur) DOUT rose without input and stayed high. On nominal devices the
 spur was 12.1 uV at tt, 11.0 uV at slow_cold and 13.2 uV at fast_hot. The
-chain model and packet, the long runs in noise and the drawn chain are not
-built yet and stand in `signoff/pending` with their reasons, and the attempts
-are in `doc/design_notes.rst`.
+chain model and packet and the drawn chain are not built yet and stand in
+`signoff/pending` with their reasons, and the attempts are in
+`doc/design_notes.rst`.
+
+Long runs in noise (`make long-runs`, outside CI, run on a clean clone of
+revision f950a96, schematic chain from the VGA's input with the noise of the
+detect bench sized from .noise of the receiver with the extracted
+preamplifier at the same corner, nominal devices, seed 1):
+
+| Run | tt | slow_cold |
+|---|---|---|
+| 50 ms of quiet in noise at 48 dB after 1.3 ms of settling: DOUT edges | 0, DOUT low at the end | 0, DOUT low at the end |
+| the same run: sigma of ENVF - REFF, and its highest excursion over its mean | 0.63 mV, 2.84 mV | 0.50 mV, 2.22 mV |
+| 10 bits 1011001101 at 70 uV at the pins and 250 b/s, DOUT read in the middle of each bit: bit errors | 0 of 10 (8 edges) | 0 of 10 (8 edges) |
+| the same run: DOUT's rise after each run of ones begins, its fall after it ends | 42 to 47 us, 147 to 179 us | 58 to 63 us, 169 to 192 us |
+| CPU time of the chain's transient (quiet, pattern) | 50.7, 44.9 min | 54.5, 51.1 min |
+
+The quiet runs' figures were read again from their tables with the fixed
+measurement of revision 4d4f790, since the first one refused a window that
+ended on the run's last point; the rise and fall times were read from the
+pattern runs' tables. In 50 ms the filtered floor holds about 300
+independent values, and its highest excursion lies 4.5 sigma over its mean,
+while the detect bench puts the trip 10.3 or more of its floor sigmas over
+the floor's mean (CI of 04654f7).
 
 ## Preamplifier
 
@@ -238,6 +259,7 @@ DRC, LVS and the gain of the drawn top cell `preamp`.
 | `make blocks` | runs each block's own bench at the three corners |
 | `make crossings` | runs the block benches and the whole amplifier's ac, noise, startup, bulk_loop and servo_loop benches at the six crossings of the ranges, outside CI |
 | `make ripple-samples` | runs the receiver's ripple bench on five mismatch samples at tt, outside CI |
+| `make long-runs` | runs 50 ms of quiet in noise and a 10-bit on-off keyed pattern at 70 uV and 250 b/s through the chain at tt and slow_cold on nominal devices, outside CI (`signoff/long/receiver_long.toml`), about 45 to 55 CPU-minutes a run |
 
 `signoff` is a tool that this project needs and does not contain; it is
 installed on the machines that build the project. Only its last line,
