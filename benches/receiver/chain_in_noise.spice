@@ -1,17 +1,5 @@
-* the chain from the VGA input, biased by the IP's own blocks: shared by the decks in noise,
-* which define the node vga_in (both noise sources and the signal) before including it
-
-* supplies at power-up
-vdd vdd 0 pwl(0 0 1n 0 10u {vdd})
-vddh vddh 0 pwl(0 0 1n 0 10u {vddh})
-ibias vdd ibias pwl(0 0 1n 0 10u {ibias_value})
-
-* bias and reset from the preamplifier's blocks
-* The error amplifiers and the pseudo-resistor bias are not in this deck, so their three sinks
-* draw from VDD. SENSE is joined to DRAIN as in the top cell.
-xbias ibias vbn vbp vdd vdd vdd ivga ienv ilp icmp vref drain drain vdd vddh 0 bias_gen
-xref vref vdd 0 vref_div
-xpor rst rstb vdd vddh 0 por
+* the chain from the VGA input, shared by the decks in noise, which define the node vga_in
+* (both noise sources and the signal) before including it
 
 * both sources across the VGA input around mid-rail, with the preamplifier's 2 pF loads
 bdrive_p outp 0 v = v(vdd) / 2 + v(vga_in) / 2

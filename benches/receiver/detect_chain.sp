@@ -13,6 +13,8 @@ detect_chain: the chain from the VGA input in seeded noise, biased by the IP's o
 * into the run folder
 .include detect_sources.spice
 
+.include benches/receiver/chain_bias.spice
+
 * source one, the preamplifier's output: its noise, a burst of whole cycles and the final ramp
 * The signal is not put into the PWL, whose 0.4 us lines would cut the carrier's amplitude by 2 %.
 vburst_on burst_on preamp_noise dc 0 sin(0 {burst_amplitude} 200k {burst_start})

@@ -13,6 +13,7 @@ long_chain: the chain from the VGA input in seeded noise for tens of millisecond
 * sine sources a burst, whole cycles each), written by preamp/long_runs.py into the run folder
 .include long_sources.spice
 
+.include benches/receiver/chain_bias.spice
 .include benches/receiver/chain_in_noise.spice
 
 .csparam stop_at={stop_time}

@@ -107,6 +107,16 @@ independent values, and its highest excursion lies 4.5 sigma over its mean,
 while the detect bench puts the trip 10.3 or more of its floor sigmas over
 the floor's mean (CI of 04654f7).
 
+The receiver's configuration plants two faults in copies of the project.
+short_trip_offset (the trip and release at the unit counts before the
+offset resistor) is caught by the release row. cross_divider_on_own_drain
+(each VGA stage's cross capacitor on its own drain) takes 5.4 dB from each
+stage, but with it ngspice finds no operating point for the vga bench at
+slow_cold and 48 dB, so the fault check cannot judge the row: it stands in
+`signoff/pending` as a tool row, and `tests/test_fault_stand_in.py` runs the
+VGA alone at slow_cold and 48 dB with and without the patch in its place
+(49.7 against 26.8 dB, schematic).
+
 ## Preamplifier
 
 A 200 kHz preamplifier IP for a floating piezo transducer on an underwater
