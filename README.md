@@ -279,18 +279,17 @@ in `SIGNOFF PASS`.
 
 CI installs numpy, pytest, klayout and matplotlib from PyPI, and `make` and `patch` from
 Debian where they are missing, and needs ngspice, OpenVAF and signoff on the
-machine. The CI run at the landing of revision fd5dd65 passed in 53 min.
-The last whole CI run with its times recorded, on a clean clone of revision
-98194ef with 8 cores, took 62 min of wall time and 398 CPU-minutes. The
-preamplifier's two configurations took about 17 min of it. The receiver's
-configuration took the rest, mostly in transients behind the extracted
-preamplifier: the three overload runs at 100 mV and 48 dB 28 to 30 min each
-on one core, the three at 10 mV and 12 dB 12 to 15 min, the seven ripple
-runs about 9 min each (four of them have left CI since), and the three
-bursts about 11 min. The detect bench adds 9 runs of 13 to 16 CPU-minutes,
-and its noise deck takes about 10 more at slow_cold where its operating
-points fall back to the transient one. CI therefore stays well above the
-200 CPU-minutes that fit a 2-core machine in 120 minutes, which stands in
+machine. The last whole CI run, on a clean clone of revision cbc0aee with 8
+cores and an empty HOME, passed (exit 0) in 63 min 54 s of wall time and
+352 CPU-minutes (user time summed over its runs). pytest took 43 s, the
+preamplifier's two configurations about 11 min, and the receiver's the
+rest: its spec check 2469 s and its faults 648 s. The receiver's transients
+behind the extracted preamplifier dominate (wall times of each run on the
+loaded machine): the three overload runs at 100 mV and 48 dB 17 to 22 min,
+the three at 10 mV and 12 dB 8 to 9 min, the three bursts 6 to 10 min and
+the three ripple runs 5 to 6 min; the detect bench's nine chain transients
+took 6.2 to 8.2 CPU-minutes each. CI therefore stays above the 200
+CPU-minutes that fit a 2-core machine in 120 minutes, which stands in
 `signoff/pending`.
 
 ## Layout of the repository
