@@ -17,7 +17,8 @@ $(SPICEINIT):
 	  for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; \
 	  echo 'setcs sourcepath = ( $$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(CURDIR) )'; } > $@
 
-test:
+# the stand-in check of a fault runs ngspice with the kit's models through the init file
+test: $(SPICEINIT)
 	$(PYTHON) -m pytest -q tests
 
 model: build/model/preamp.osdi

@@ -99,10 +99,10 @@ def read_bits(table, pattern, start, bit_time):
 def pattern_figures(table, pattern, start, bit_time, stop):
     settled(table, stop)
     read = read_bits(table, pattern, start, bit_time)
-    early = [at for at, _ in chain.logic_edges(table) if SETTLE_STOP <= at < start]
+    found = [at for at, _ in chain.logic_edges(table) if at >= SETTLE_STOP]
     return {"bit_errors": float(sum(a != b for a, b in zip(read, pattern))), "bits": float(len(pattern)),
-            "bits_read": float(int(read, 2)), "edges_before": float(len(early)),
-            "dout_edges": float(len([at for at, _ in chain.logic_edges(table) if at >= SETTLE_STOP])),
+            "bits_read": float(int(read, 2)), "edges_before": float(len([at for at in found if at < start])),
+            "dout_edges": float(len(found)),
             "dout_high_at_end": float(chain.dout_high_at_end(table))}
 
 

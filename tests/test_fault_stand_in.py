@@ -14,25 +14,18 @@ PATCH = ROOT / "tests/faults/cross_divider_on_own_drain.patch"
 ROW_WIDTH_DB = 1.5
 
 
-def kit_models():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-    if not (kit / "models/cornerMOSlv.lib").is_file():
-        raise FileNotFoundError(f"{kit}: the kit's ngspice models are not there")
-    return kit
-
-
 def gain_db(folder, fault):
-    kit = kit_models()
+    """gain_db of the deck on a copy of circuits/, with the kit's models and OSDI devices from the
+    project's ngspice init file (make test writes it)."""
+    init = ROOT / "build/spice/.spiceinit"
+    if not init.is_file():
+        raise FileNotFoundError(f"{init}: no ngspice init file; run this through make test")
     shutil.copytree(ROOT / "circuits", folder / "circuits")
     shutil.copy(DECK, folder / DECK.name)
     if fault:
         subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=folder, check=True)
-    osdi = "\n".join(f"osdi {path}" for path in sorted((kit / "osdi").glob("*.osdi")))
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n{osdi}\n"
-        f"setcs sourcepath = ( $sourcepath {kit / 'models'} {folder} )\n")
     done = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=600)
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(init.parent)), timeout=600)
     log = done.stdout + done.stderr
     assert done.returncode == 0 and not re.search(r"^Error|[Tt]imestep too small", log, re.M), log[-2000:]
     found = re.findall(r"^gain_db\s*=\s*(\S+)", log, re.M)

@@ -115,7 +115,8 @@ stage, but with it ngspice finds no operating point for the vga bench at
 slow_cold and 48 dB, so the fault check cannot judge the row: it stands in
 `signoff/pending` as a tool row, and `tests/test_fault_stand_in.py` runs the
 VGA alone at slow_cold and 48 dB with and without the patch in its place
-(49.7 against 26.8 dB, schematic).
+(49.7 against 26.8 dB, schematic VGA, from that test's run by hand
+with pytest at revision cbc0aee).
 
 ## Preamplifier
 
