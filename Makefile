@@ -83,7 +83,7 @@ ripple-samples: layout model
 
 # the receiver's long runs in noise on nominal devices, outside CI: 50 ms of quiet at tt and
 # slow_cold with DOUT's edges counted, and a 10-bit on-off keyed pattern at 70 uV and 250 b/s at
-# the same corners, read in the middle of each bit; about 70 to 90 CPU-minutes a run
+# the same corners, read in the middle of each bit; 45 to 55 CPU-minutes a run (revision f950a96)
 long-runs: layout model
 	signoff sim signoff/long/receiver_long.toml long_quiet long_pattern --corner tt,slow_cold -j 4 \
 	  --out build/long-runs
