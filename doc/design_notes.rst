@@ -343,6 +343,20 @@ Two layouts drawn at once
    other's file and failed. The layout script now gives the library a
    temporary folder of its own for each run.
 
+One layout script of 1790 lines
+   The whole amplifier was drawn by one script, which no reader could take in
+   as a whole. It is now split as the schematics are: a file for each drawn
+   block (core row, capacitor array, error amplifier, bias and pseudo-resistor
+   bias, divider, reset, the small pseudo-resistor ladders), one for the
+   kit's layers, rule values and PCell helpers, one for the device rows of the
+   periphery, one for the schematic sizes, and `preamp.py` for the top cells.
+   No file is above 420 lines. The split moved code and changed no shape: an
+   XOR in KLayout of every layer and label of the cells preamp and
+   preamp_open, flattened, between the GDS of revision 73529d4 and the split,
+   gave no difference on any of the 35 layers, and the three faults that
+   patch the layout give the same GDS before and after the split (their
+   patches were rewritten for the new files).
+
 Model and packet
 ----------------
 

@@ -156,8 +156,10 @@ up.
 
 Every capacitor of both channels is one 11.2 um cap_cmim unit: thirteen for
 each input half and one for each feedback capacitor, in a common-centroid
-array with a ring of dummies. The whole amplifier is drawn by
-`layout/preamp.py` on the kit's PCells:
+array with a ring of dummies. The whole amplifier is drawn on the kit's
+PCells by klayout.db scripts in `layout/`, one a block, with the kit's layers,
+rule values and PCell helpers in `layout/kit.py`; `layout/preamp.py` places
+the blocks and writes the GDS:
 
 ![Layout of the preamplifier](doc/layout.png)
 
@@ -298,7 +300,7 @@ CPU-minutes that fit a 2-core machine in 120 minutes, which stands in
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, `preamp` at the top |
-| layout/ | `preamp.py`, the klayout.db script that draws the whole amplifier |
+| layout/ | the klayout.db scripts: one a drawn block, `kit.py` for the kit's layers, rules and PCell helpers, `rows.py` for the device rows of the periphery, `preamp.py` for the top cells |
 | benches/ | the signoff benches, the shared fixture and operating-point block |
 | benches/blocks/ | each block's own bench, run outside CI |
 | preamp/ | the Python budget, the measurements behind every bench, the model fit, the packet and the datasheet's plots |
