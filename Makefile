@@ -6,8 +6,9 @@ BLOCKS := error_amp bias_gen vref_div por inv_amp vga envelope lowpass comparato
 CROSSINGS := ss_hot ff_hot_low tt_cold_narrow tt_hot_narrow ss_bcs ff_wcs
 AMPLIFIER_BENCHES := ac noise startup bulk_loop servo_loop
 DATASHEET_BENCHES := ac noise startup cap_loop bulk_loop ripple
+RIPPLE_AMPLITUDES := 20m,40m,80m,160m
 
-.PHONY: all check test model packet datasheet layout picture coupling signoff sim budget blocks crossings crossing-blocks ripple-samples long-runs clean
+.PHONY: all check test model packet datasheet layout picture coupling signoff sim budget blocks crossings crossing-blocks ripple-samples ripple-tolerance long-runs clean
 
 all: check
 
@@ -80,6 +81,11 @@ budget: layout model $(SPICEINIT)
 # the receiver's ripple rows on five mismatch samples at tt, outside CI
 ripple-samples: layout model
 	signoff sim signoff/receiver.toml ripple --corner tt --samples 5 -j 5 --out build/ripple-samples
+
+# the square supply ripple that the receiver tolerates at 48 dB, nominal devices at tt, outside CI
+ripple-tolerance: layout model
+	signoff sim signoff/receiver.toml ripple --corner tt --samples 0 --at ripple_amplitude=$(RIPPLE_AMPLITUDES) \
+	  -j 4 --out build/ripple-tolerance
 
 # the receiver's long runs in noise on nominal devices, outside CI: 50 ms of quiet at tt and
 # slow_cold with DOUT's edges counted, and a 10-bit on-off keyed pattern at 70 uV and 250 b/s at

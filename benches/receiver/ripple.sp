@@ -1,14 +1,14 @@
-ripple: DOUT under a 20 mV square ripple at 200 kHz on VDD, quiet, then a 70 uV burst at the worst phase
+ripple: DOUT under a square supply ripple at 200 kHz (20 mV peak to peak unless set), quiet, then a 70 uV burst at the worst phase
 .include benches/fixture.spice
 .include benches/chain.spice
 .include circuits/receiver.spice
-.param pin_amplitude=70u burst_phase=0 quiet_length=0.8m burst_length=0.6m
+.param pin_amplitude=70u burst_phase=0 quiet_length=0.8m burst_length=0.6m ripple_amplitude=20m
 .csparam burst_from={quiet_length}
 .csparam stop_at={quiet_length + burst_length}
 .csparam target_amplitude={pin_amplitude}
 
-* the ripple rises at 0, so its fundamental is a sine of 4/pi times 10 mV
-vdd vdd 0 dc {vdd} ac 0 pulse({vdd - 10m} {vdd + 10m} 0 2n 2n 2.498u 5u)
+* the ripple rises at 0, so its fundamental is a sine of 4/pi times half its amplitude
+vdd vdd 0 dc {vdd} ac 0 pulse({vdd - ripple_amplitude / 2} {vdd + ripple_amplitude / 2} 0 2n 2n 2.498u 5u)
 vddh vddh 0 {vddh}
 ibias vdd ibias {ibias_value}
 cvpr vpr 0 {vpr_cap}
