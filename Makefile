@@ -7,8 +7,10 @@ CROSSINGS := ss_hot ff_hot_low tt_cold_narrow tt_hot_narrow ss_bcs ff_wcs
 AMPLIFIER_BENCHES := ac noise startup bulk_loop servo_loop
 DATASHEET_BENCHES := ac noise startup cap_loop bulk_loop ripple
 RIPPLE_AMPLITUDES := 20m,40m,80m,160m
+SENSITIVITY_PEAKS := 40,50,70,100
+DRAWN_CHAIN := envelope lowpass comparator
 
-.PHONY: all check test model packet datasheet layout picture coupling signoff sim budget blocks crossings crossing-blocks ripple-samples ripple-tolerance long-runs clean
+.PHONY: all check test model packet datasheet layout picture coupling signoff sim budget blocks crossings crossing-blocks ripple-samples ripple-tolerance sensitivity long-runs clean
 
 all: check
 
@@ -22,14 +24,19 @@ $(SPICEINIT):
 test: $(SPICEINIT)
 	$(PYTHON) -m pytest -q tests
 
-model: build/model/preamp.osdi
+model: build/model/preamp.osdi build/model/chain.osdi
 
-build/model/preamp.osdi: model/preamp.va
+build/model/%.osdi: model/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# the drawn chain blocks, and their schematics without the estimated wire loads for LVS (one VGA
+# stage, whose schematic carries none, is compared within circuits/vga_open.spice)
 layout:
 	$(PYTHON) layout/preamp.py
+	@mkdir -p build/lvs
+	for block in $(DRAWN_CHAIN) vga_stage; do $(PYTHON) layout/$$block.py || exit 1; done
+	for block in $(DRAWN_CHAIN); do sed '/ cparasitic /d' circuits/$$block.spice > build/lvs/$$block.spice; done
 
 # the committed picture of the drawn amplifier
 picture:
@@ -48,10 +55,18 @@ signoff: layout model
 
 check: test signoff
 
-# the 128-bit packet through the model at tt, with its run time
+# the 128-bit packet through the model at tt, then through the chain model behind it, each with its
+# run time
 packet: layout model
 	@start=$$(date +%s); signoff sim signoff/preamp.toml packet --corner tt --out build/packet || exit 1; \
 	echo "packet run: $$(($$(date +%s) - start)) s"
+	@start=$$(date +%s); signoff sim signoff/receiver.toml chain_packet --corner tt --out build/chain-packet || exit 1; \
+	echo "chain packet run: $$(($$(date +%s) - start)) s"
+
+# the chain packet at four carrier levels at the pins, at tt, outside CI
+sensitivity: layout model
+	signoff sim signoff/receiver.toml chain_packet --corner tt --at pin_peak_uv=$(SENSITIVITY_PEAKS) -j 4 \
+	  --out build/sensitivity
 
 # the datasheet's plots, from the extracted amplifier at three corners and the packet through
 # the model, and its table of rows from the last make signoff, outside CI

@@ -325,6 +325,189 @@ about 3 % above its sizing, for a cause not found (design notes).
    Envelope of the packet at the output and each bit's decision, model with
    noise sized from the extracted layout, tt.
 
+Receiver
+--------
+
+The receiver places a detection chain behind the preamplifier, so that a
+200 kHz burst of 70 uV peak at the pins sets DOUT high at every corner
+without trim. A VGA of up to four AC-coupled 12 dB stages takes OUTP and
+OUTN, each stage an NMOS pair into PMOS loads whose gates see a quarter of
+the drain swing through a MIM divider. GAIN1 and GAIN0 select the number of
+stages, and unused stages are switched off with their loads held. Every
+stage is held during the reset and for 30 to 50 us after a GAIN edge. An
+envelope detector with an idle replica turns the VGA output into ENV over
+REF, a passive rhigh and cap_cmim filter near 2.1 kHz smooths both, and a
+comparator with hysteresis drives DOUT at VDD logic. The chain draws its
+bias from unit sinks of the preamplifier's bias block, so IBIAS stays the
+one reference.
+
+The chain is on transistors as schematics with estimated wire loads. Its
+detector, filter, comparator and one VGA stage are drawn and judged on their
+own, but the receiver's top cell is not drawn yet. Every figure of this
+section comes from the schematic chain behind the extracted preamplifier,
+unless it names the chain model or the drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 30 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - GAIN1, GAIN0
+     - in
+     - VDD logic
+     - gain code: 00 for 12 dB, 01 for 24 dB, 10 for 36 dB, 11 for 48 dB
+   * - DOUT
+     - out
+     - VDD logic, into 20 fF
+     - high while a burst is detected, held low during the reset
+
+Gain and power at each setting, tt, nominal devices (``signoff sim
+signoff/receiver.toml vga power --corner tt --samples 0`` at revision
+770ab2e, schematic chain):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Gain at 200 kHz
+     - Upper edge, whole VGA
+     - Slowest stage's upper edge
+     - Common-mode gain
+     - Receiver power
+   * - 00
+     - 12.63 dB
+     - 1050 kHz
+     - 1059 kHz
+     - -16.7 dB
+     - 7.68 uW
+   * - 01
+     - 24.35 dB
+     - 450 kHz
+     - 546 kHz
+     - -8.7 dB
+     - 7.92 uW
+   * - 10
+     - 36.47 dB
+     - 414 kHz
+     - 609 kHz
+     - -9.1 dB
+     - 8.16 uW
+   * - 11
+     - 48.54 dB
+     - 382 kHz
+     - 644 kHz
+     - -8.9 dB
+     - 8.40 uW
+
+The trip of ENVF - REFF is 10.4 to 13.8 mV and the release 6.4 mV or more
+over the three corners and 10 mismatch samples, with at least 3.1 mV of
+hysteresis (threshold bench, detector, filter and comparator alone). On the
+drawn detector, filter and comparator, extracted, the trip is 13.2 to
+13.7 mV and the release 7.7 to 9.2 mV over the three corners on nominal
+devices (the same bench in ``signoff/chain_drawn.toml``). The
+noise floor of ENVF - REFF with no signal lies 4.5 to 5.5 mV over the idle
+level with a sigma of 0.50 to 0.74 mV (detect bench in seeded noise). At
+70 uV and 48 dB DOUT rises 40 to 80 us into a burst and falls 0.12 to
+0.20 ms after its end, and after an overload of 10 mV at 12 dB or 100 mV at
+48 dB it falls within 0.46 ms of the end. The runs behind these figures are
+named in the results table of the README.
+
+Supply ripple at 48 dB, tt, nominal devices (``make ripple-tolerance``,
+revision 770ab2e, and the same bench at 50 and 60 mV; a square wave at
+200 kHz on VDD, then a 70 uV burst at the phase that opposes the spur):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple, peak to peak
+     - Spur at the VGA output, referred to the pins
+     - DOUT with no input
+     - Burst detected
+   * - 20 mV
+     - 12.1 uV
+     - low
+     - after 65 us
+   * - 40 mV
+     - 25.1 uV
+     - low
+     - after 56 us
+   * - 50 mV
+     - 30.6 uV
+     - rises
+     - no (already high)
+   * - 60 mV
+     - 37.7 uV
+     - rises
+     - no (already high)
+   * - 80 mV
+     - 52.6 uV
+     - rises
+     - no (already high)
+   * - 160 mV
+     - 108.3 uV
+     - rises
+     - no (already high)
+
+So a nominal chip at tt tolerates 40 mV of square ripple at the carrier's
+own frequency, twice the 20 mV of the specification, and the spur grows in
+proportion to the ripple. Mismatch lowers this: in one of five mismatch
+samples at tt the spur under 20 mV was 31 uV and DOUT rose without input
+(``make ripple-samples``, CI run of revision 98194ef). The other corners
+were not swept.
+
+Chain model
+~~~~~~~~~~~
+
+``model/chain.va`` models the chain after the preamplifier in continuous
+time. The module ``chain_model`` has the ports INP, INN (the preamplifier's
+outputs), GAIN0, GAIN1, VP, VN, ENVF, REFF, DOUT, VDD and VSS, in that order.
+It carries the VGA's gain, band edges and input noise density at each
+setting, the detector as the mean square of the VGA output compressed into
+its clamp, the filter on ENVF - REFF, and the comparator's trip and release.
+The ``chain_model`` bench fits it at each corner from the VGA, envelope and
+lowpass block benches and the threshold bench, all on the schematic, and
+compares it, behind the preamplifier's model, with the receiver on
+transistors (extracted preamplifier, schematic chain) on a 2 ms burst of
+0.3 mV at 48 dB, which holds ENVF - REFF on its clamp so that the filter
+sets DOUT's delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, model / transistors
+     - tt
+     - fast_hot
+   * - DOUT rise after the burst's start
+     - 30.2 / 46.6 us
+     - 19.7 / 35.3 us
+   * - DOUT fall after the burst's end
+     - 146.1 / 163.1 us
+     - 113.6 / 122.6 us
+   * - ENVF - REFF at mid-burst
+     - 43.0 / 45.2 mV
+     - 48.9 / 45.1 mV
+
+The figures come from ``signoff sim signoff/receiver.toml chain_model`` on
+this revision's model and circuits, 13.5 and 15.8 minutes a run. At
+slow_cold the VGA block bench finds no operating point at 36 and 48 dB, so
+the model is not fitted there. The comparator's speed, the detector's
+averaging pole, the VGA's output swing and the comparator's decision width
+are not fitted, and the model's lead of about 16 us on both edges is
+likely to come from the first two. No run has tested that.
+
+The ``chain_packet`` bench sends the packet of the Packet section through
+the preamplifier's model and the chain model at 48 dB and tt, with the
+preamplifier's input noise sized from .noise of the extracted preamplifier
+and a second seeded source for the VGA's own input noise at its fitted
+density (64.9 nV/rtHz), and reads DOUT in the middle of each bit. In one run
+on this revision the packet had no bit error, DOUT rose 36 to 44 us and
+fell 133 to 151 us after each bit edge, and a run of the same length with
+no signal gave no DOUT edge after 1 ms. Both noise sources are white, so
+the noise that the chain carries below 40 kHz is left out.
+
 Layout
 ------
 

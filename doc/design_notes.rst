@@ -1059,3 +1059,53 @@ Operating point of the faulty VGA
    signoff/pending is a tool row with an own check standing in: the VGA
    alone at slow_cold and 48 dB with and without the patch
    (tests/test_fault_stand_in.py), 49.7 against 26.8 dB.
+
+Drawn chain and chain model
+---------------------------
+
+The envelope detector, the filter and the comparator are drawn, one
+klayout.db file each, and judged alone in ``signoff/chain_drawn.toml``
+(DRC, LVS and the threshold bench with the drawn blocks extracted). The
+figures of this section come from ``signoff sim`` and from that
+configuration's checks run with ``--only drc,lvs``.
+
+Folded filter resistors a percent long
+   Each 560 um rhigh segment of the filter is folded into six legs. With legs
+   of exactly a sixth of the length, the extraction reported each segment
+   about 1.05 % long, outside LVS's 1 %. The legs are now 92.77 um, which the
+   kit's rhigh model takes as 560 um with its bends, and the extraction
+   reports 562.5 um, within the tolerance. The schematic keeps b=0.
+
+Comparator delayed by the wiring of out1
+   On the first drawing of the comparator the extracted trip was 17.25 mV
+   and the release 4.40 mV at tt, against 12.69 and 9.10 mV on the
+   schematic. Trip and release moved apart by the same amount, so the
+   decision was late, not offset: near the trip the comparator's
+   differential current is tiny, and out1 carried 239 fF of wiring (the
+   schematic's estimate was 2 fF), much of it a track beside diode along
+   300 um rows. Removing out1's wiring from that extracted netlist put the
+   trip at 12.83 mV, and scaling it showed about 0.028 mV for each fF.
+   Attempts, each on the extracted blocks at tt:
+
+   1. The ratio mirror in twelve narrow rows over the input pair, whose
+      drains (now BAAB) meet on the axis, with out1 on a Metal2 spine at
+      device level and no channel track, and the decision sink and steered
+      unit beside the logic: out1 34.0 fF, trip 13.70 mV, release 8.16 mV.
+   2. The mirror in six rows: out1 31.5 fF, 13.63 and 8.10 mV.
+   3. out1's runs over the devices on Metal4: out1 23.3 fF, 13.40 and
+      8.30 mV, and 13.69 and 9.19 mV at slow_cold, 13.21 and 7.68 mV at
+      fast_hot. This drawing is kept.
+
+   The remaining 0.7 mV at tt matches out1's 23 fF. The logic nodes, DOUT
+   and RST carry more wiring than before (20 to 33 fF and about 95 fF),
+   and the rows still pass.
+
+VGA block bench without an operating point at slow_cold
+   The chain model's fit takes the VGA's gain, edges and noise from the VGA
+   block bench. At slow_cold that bench finds no operating point at 36 and
+   48 dB with the receiver's solver settings, and none at 48 dB without
+   them; a transient operating point as a fallback stopped with timestep too
+   small. So the chain model's rows have no figure at slow_cold and stand in
+   signoff/pending. The receiver's own vga bench, behind the extracted
+   preamplifier, converges there and could serve the fit instead, at about
+   two minutes for each gain code.

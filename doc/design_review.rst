@@ -250,8 +250,10 @@ the detector, filter and comparator in seeded noise.
        spur is budgeted at 15 uV referred to the pins.
      - Row vga_common_gain at every setting and corner, and the stretch
        rows ripple_quiet, ripple_burst and ripple_spur at 48 dB (5 samples
-       at tt, nominal devices at slow_cold and fast_hot). The tolerated
-       ripple is not yet swept (signoff/pending, receiver_ripple_tolerance).
+       at tt, nominal devices at slow_cold and fast_hot). ``make
+       ripple-tolerance`` sweeps the ripple at tt on nominal devices: 40 mV
+       is tolerated, and from 50 mV DOUT rises with no input (datasheet,
+       Receiver). The other corners and mismatch samples were not swept.
    * - V4
      - A 120 kHz noise bandwidth cannot be reached with first-order
        stages, and it does not set the error rate.
@@ -288,9 +290,11 @@ the detector, filter and comparator in seeded noise.
    * - V8
      - The VGA's noise belongs in the model.
      - minor
-     - The VGA's first stage is two stage instances in parallel to lower
-       its noise. The chain model carries it once built.
-     - Pending with the chain model (signoff/pending, chain_model).
+     - The VGA's first stage runs at six times a stage's current and area
+       to lower its noise. The chain model carries the VGA's input noise
+       density at each setting, fitted from the VGA block bench's .noise.
+     - The chain model's fit. Its use in a packet is pending
+       (signoff/pending, chain_packet).
    * - V9
      - The detector's output step at 70 uV is 16 to 37 mV and the
        threshold window at 70 C is 7 to 10 mV.
@@ -302,9 +306,13 @@ the detector, filter and comparator in seeded noise.
    * - V10
      - DOUT timing near the threshold moves about 17 us per mV.
      - minor
-     - The model is to be compared at a strong burst or on the envelope
-       level.
-     - Pending with the chain model (signoff/pending, chain_model).
+     - The chain model is compared with the transistors on a strong
+       burst, where the filter sets DOUT's delays, and on ENVF - REFF at
+       mid-burst.
+     - Rows chain_model_fall, chain_model_rise and chain_model_level,
+       against the extracted preamplifier with the schematic chain. They
+       are met at tt and fast_hot and pending at slow_cold, where the fit
+       has no operating point (signoff/pending).
 
    * - W1
      - The detector rectifies the noise at its input into a floor on

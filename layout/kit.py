@@ -411,3 +411,11 @@ def stripe_to_track(cell, stripe, y, top="Metal2"):
     else:
         rect(cell, "Metal1", box(stripe.left, y - CUT_SIZE / 2, stripe.right, stripe.top))
     cut(cell, "Metal1", top, x, y)
+
+
+def write_cell(draw, name):
+    """Write build/gds/NAME.gds holding the labelled cell that draw makes, alone."""
+    layout = new_layout()
+    draw(layout, labelled=True)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write(f"build/gds/{name}.gds")

@@ -60,7 +60,7 @@ class DeviceRows:
         self.right = x
         self.tracks = defaultdict(list)   # net: [y, x1, x2] on Metal3
 
-    def row(self, groups, extra=(), internal=()):
+    def row(self, groups, extra=(), internal=(), order=()):
         cell = self.cell
         y_tap = self.y
         y_device = y_tap + BLOCK_TAP_HEIGHT + BLOCK_TAP_GAP
@@ -127,6 +127,8 @@ class DeviceRows:
             if net not in nets:
                 nets.append(net)
         nets += [net for net in extra if net not in nets]
+        # nets named in order take the lowest tracks, so quiet nets can shield signal nets
+        nets = [net for net in order if net in nets] + [net for net in nets if net not in order]
         bottom = top + BLOCK_CHANNEL_MARGIN
         level = {net: snap(bottom + BLOCK_TRACK_PITCH / 2 + index * BLOCK_TRACK_PITCH) for index, net in enumerate(nets)}
         spans = {net: [] for net in nets}

@@ -89,7 +89,7 @@ def input_noise(header, netlist, folder):
     return post.noise_figures(where)["vn_200k_nv"] * 1e-9
 
 
-def drive_amplitude(header, card, folder):
+def drive_amplitude(header, card, folder, peak=PEAK):
     """Drive that puts the wanted peak across the pins at the carrier, from an ac run of the same fixture."""
     where = Path(folder) / "packet_drive"
     where.mkdir(parents=True, exist_ok=True)
@@ -110,35 +110,42 @@ def drive_amplitude(header, card, folder):
     transfer = abs(measure.complex_column(table, "vin")[at[0]])
     if transfer == 0:
         raise MeasureError("the drive does not reach the pins")
-    return PEAK / transfer
+    return peak / transfer
 
 
-def transient(header, card, drive, sigma, sent, folder):
-    """The packet through the model; returns the run's folder and its wall time in seconds."""
-    where = Path(folder) / "packet_tran"
+def random_source(sigma):
+    """Held Gaussian samples of one sigma, drawn from the header's seed."""
+    return f"dc 0 trrandom(2 {SAMPLE_TIME:g} 0 {sigma:.9g} 0)"
+
+
+def transient(header, card, drive, sigma, sent, folder, name="packet", circuit=(), record=None):
+    """The packet through the model and any circuit lines after it; returns the run's folder and its wall time in seconds."""
+    record = record or {"vout": "v(outp) - v(outn)", "vin": "v(inp) - v(inn)"}
+    where = Path(folder) / f"{name}_tran"
     where.mkdir(parents=True, exist_ok=True)
     corners = " ".join(f"{at:.9g} {level}" for at, level in envelope_points(sent))
     stop = bit_start(len(sent)) + TAIL
+    saved = dict.fromkeys(re.findall(r"v\((\w+)\)", " ".join(record.values())))
 
     # trrandom is used because trnoise can't be seeded; type 2 is Gaussian (type 1 is uniform)
     # interp draws the record's points linearly between time steps, and between the sample
     # breakpoints the steps grow long enough to misread the carrier by 1 to 3 %, so the step
     # is capped at a tenth of the sample time
     body = fixture(card, f"bcarrier drive inn v = {drive:.9g} * v(bits) * sin({2 * math.pi * CARRIER:.12g} * time)",
-                   f"dc 0 trrandom(2 {SAMPLE_TIME:g} 0 {sigma:.9g} 0)") + "\n" + "\n".join([
+                   random_source(sigma)) + "\n" + "\n".join([
+        *circuit,
         f"vbits bits 0 pwl({corners})",
         ".options interp",
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
-        "save outp outn inp inn",
+        f"save {' '.join(saved)}",
         f"tran {PRINT_STEP:g} {stop:.9g} 0 {MAX_STEP:g}",
-        "let vout = v(outp) - v(outn)",
-        "let vin = v(inp) - v(inn)",
-        "wrdata packet.txt vout vin",
+        *[f"let {column} = {expression}" for column, expression in record.items()],
+        f"wrdata {name}.txt {' '.join(record)}",
         ".endc"])
     began = clock.monotonic()
-    spice.simulate(where, "packet", header, body)
+    spice.simulate(where, name, header, body)
     return where, clock.monotonic() - began
 
 
