@@ -119,6 +119,10 @@ same length with the same noise and no signal gave no DOUT edge after 1 ms,
 with the filtered floor's mean 3.70 mV and its highest point 5.94 mV over
 the idle level against a trip of 12.75 mV. Both noise sources are white
 and sized at 200 kHz, so the chain's noise below 40 kHz is not in the run.
+The sensitivity sweep (`make sensitivity`, run on revision bd1c0cb with two
+runs at a time) gave 0 bit errors of 128 at 40, 50, 70 and 100 uV at the
+pins, each packet with its 60 DOUT edges and DOUT low at the end, so the
+model with white noise does not find the chain's limit above 40 uV.
 
 Long runs in noise (`make long-runs`, outside CI, run on a clean clone of
 revision f950a96, schematic chain from the VGA's input with the noise of the
@@ -340,21 +344,26 @@ DRC, LVS and the gain of the drawn top cell `preamp`.
 `signoff` is a tool that this project needs and does not contain; it is
 installed on the machines that build the project. Only its last line,
 `SIGNOFF PASS`, means signed off. While rows stand in `signoff/pending` its
-verdict is `SIGNOFF OPEN`, and CI passes on that. Both configurations now end
-in `SIGNOFF PASS`.
+verdict is `SIGNOFF OPEN`, and CI passes on that. The preamplifier's two
+configurations and `signoff/chain_drawn.toml` end in `SIGNOFF PASS`, and the
+receiver's in `SIGNOFF OPEN`.
 
 CI installs numpy, pytest, klayout and matplotlib from PyPI, and `make` and `patch` from
 Debian where they are missing, and needs ngspice, OpenVAF and signoff on the
-machine. The last whole CI run, on a clean clone of revision cbc0aee with 8
-cores and an empty HOME, passed (exit 0) in 63 min 54 s of wall time and
-352 CPU-minutes (user time summed over its runs). pytest took 43 s, the
-preamplifier's two configurations about 11 min, and the receiver's the
-rest: its spec check 2469 s and its faults 648 s. The receiver's transients
-behind the extracted preamplifier dominate (wall times of each run on the
-loaded machine): the three overload runs at 100 mV and 48 dB 17 to 22 min,
-the three at 10 mV and 12 dB 8 to 9 min, the three bursts 6 to 10 min and
-the three ripple runs 5 to 6 min; the detect bench's nine chain transients
-took 6.2 to 8.2 CPU-minutes each. CI therefore stays above the 200
+machine. The last whole CI run, on a clean clone of revision bd1c0cb with 8
+cores and an empty HOME, passed (exit 0) in 103 min 58 s of wall time and
+579 CPU-minutes (user time summed over its runs), while `make sensitivity`
+ran beside it on two cores. pytest took 52 s, the drawn chain's
+configuration about 2 min, the preamplifier's two configurations about
+20 min, and the receiver's the rest: its spec check 3517 s and its faults
+1433 s. The receiver's transients behind the extracted preamplifier
+dominate, as in the run of revision cbc0aee (63 min 54 s, 352 CPU-minutes),
+where the three overload runs at 100 mV and 48 dB took 17 to 22 min, the
+three at 10 mV and 12 dB 8 to 9 min, the three bursts 6 to 10 min and the
+three ripple runs 5 to 6 min, and the detect bench's nine chain transients
+6.2 to 8.2 CPU-minutes each. Since then the chain model's comparison (13.5
+to 15.8 min a corner, and again on the planted model fault) and the chain
+packet (about 15 min at tt) were added. CI therefore stays above the 200
 CPU-minutes that fit a 2-core machine in 120 minutes, which stands in
 `signoff/pending`.
 
