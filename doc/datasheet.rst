@@ -490,8 +490,7 @@ sets DOUT's delays.
      - 43.0 / 45.2 mV
      - 48.9 / 45.1 mV
 
-The figures come from ``signoff sim signoff/receiver.toml chain_model`` on
-this revision's model and circuits, 13.5 and 15.8 minutes a run. At
+The figures come from the clean-clone CI run of revision bd1c0cb, and ``signoff sim signoff/receiver.toml chain_model`` took 13.5 and 15.8 minutes a run. At
 slow_cold the VGA block bench finds no operating point at 36 and 48 dB, so
 the model is not fitted there. The comparator's speed, the detector's
 averaging pole, the VGA's output swing and the comparator's decision width
@@ -502,10 +501,7 @@ The ``chain_packet`` bench sends the packet of the Packet section through
 the preamplifier's model and the chain model at 48 dB and tt, with the
 preamplifier's input noise sized from .noise of the extracted preamplifier
 and a second seeded source for the VGA's own input noise at its fitted
-density (64.9 nV/rtHz), and reads DOUT in the middle of each bit. In one run
-on this revision the packet had no bit error, DOUT rose 36 to 44 us and
-fell 133 to 151 us after each bit edge, and a run of the same length with
-no signal gave no DOUT edge after 1 ms. Both noise sources are white, so
+density (64.9 nV/rtHz), and reads DOUT in the middle of each bit. In the clean-clone CI run of revision bd1c0cb the packet had no bit error, and a run of the same length with no signal gave no DOUT edge after 1 ms. In the records of an earlier ``signoff sim`` run of the bench at tt, DOUT rose 36 to 44 us and fell 133 to 151 us after each bit edge. Both noise sources are white, so
 the noise that the chain carries below 40 kHz is left out.
 
 Layout

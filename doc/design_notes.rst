@@ -1109,3 +1109,12 @@ VGA block bench without an operating point at slow_cold
    signoff/pending. The receiver's own vga bench, behind the extracted
    preamplifier, converges there and could serve the fit instead, at about
    two minutes for each gain code.
+
+Comparator block bench on a false operating point
+   The comparator's own bench (``make blocks``) ends its operating point at
+   tt with IB at -0.18 V and 0.53 nA drawn from VDDH, so its check refuses
+   the point and it prints no figure. The cause is not found. The chain
+   model therefore takes the trip and release from the threshold bench,
+   which finds the right point, and the block bench stands in
+   signoff/pending.
+

@@ -68,6 +68,9 @@ comparator alone. Gain-setting rows give the worst setting.
 | gain_change, gain_change_end (either coupling sign) | no DOUT edge after 1 ms, low at the end | no edge, low (one sign) | tt with the budget's own sign stops in ngspice at 245.9 us; the other 5 runs met (CI of 04654f7) | pending (tool) |
 | power_48 (CI of 04654f7) | at most 8.5 uW at tt | 8.40 uW | tt only | met |
 | ripple rows (nominal devices, CI of 04654f7) | no DOUT edge, burst seen within 0.5 ms, spur at most 15 uV | no edge, seen after 65 us, 12.1 uV | 13.1 uV, fast_hot | stretch, met |
+| chain_model_fall, chain_model_rise, chain_model_level (model against extracted preamplifier and schematic chain, CI of bd1c0cb) | within 50 us, 40 us, 5 mV | -16.9 us, -16.4 us, -2.2 mV | -16.9 us, tt; -16.4 us, tt; +3.8 mV, fast_hot; slow_cold not fitted | met at tt and fast_hot; pending |
+| chain_packet_errors, chain_packet_quiet (model, tt, CI of bd1c0cb) | at most 1 bit, no DOUT edge | 0 bits, no edge | tt only | met |
+| threshold_drawn, release_drawn, hysteresis_drawn (extracted envelope, lowpass and comparator, nominal devices, CI of bd1c0cb) | 9 to 17 mV, at least 6 mV, at least 1 mV | 13.40, 8.30, 5.10 mV | 13.69 mV, slow_cold; 7.68 mV, fast_hot; 4.49 mV, slow_cold | met |
 
 The threshold bench's spread (10 samples at each corner, (A)) puts the
 3-sigma range of the trip at 9.8 to 15.3 mV at tt, 10.1 to 15.8 mV at
@@ -97,12 +100,9 @@ mean square compressed into its clamp, the filter, and the comparator's trip
 and release. The `chain_model` bench fits it at each corner from the block
 benches and the threshold bench on the schematic, then runs it behind the
 preamplifier's model and the receiver on transistors (extracted
-preamplifier, schematic chain) on a 2 ms burst of 0.3 mV at 48 dB. In
-`signoff sim` runs of the bench on this revision's model and circuits, the
-model's DOUT led the transistors' by 16.4 and 15.7 us on the rise and 16.9
+preamplifier, schematic chain) on a 2 ms burst of 0.3 mV at 48 dB. In the clean-clone CI run of revision bd1c0cb, the model's DOUT led the transistors' by 16.4 and 15.7 us on the rise and 16.9
 and 9.0 us on the fall, and its ENVF - REFF at mid-burst was 2.2 mV low and
-3.8 mV high, at tt and fast_hot (rows of 40 us, 50 us and 5 mV). Each run
-took 13.5 to 15.8 minutes. At slow_cold the VGA block bench finds no
+3.8 mV high, at tt and fast_hot (rows of 40 us, 50 us and 5 mV). Each run took 13.5 to 15.8 minutes in `signoff sim`. At slow_cold the VGA block bench finds no
 operating point at 36 and 48 dB, so the fit stops and the rows stand in
 `signoff/pending`. The planted fault filter_corner_in_radians (the filter
 corner handed to the model as 2 pi times its value) moved the model's fall
@@ -113,8 +113,7 @@ and 250 b/s through the preamplifier's model and the chain model at 48 dB,
 with two seeded noise sources at their inputs: the preamplifier's noise
 sized from .noise of the extracted preamplifier (19.5 nV/rtHz), and the
 VGA's own sized from the VGA block bench's .noise as fitted (64.9 nV/rtHz at
-48 dB). DOUT is read in the middle of each bit. In one run at tt on this
-revision (16 min on one core) the packet had 0 bit errors, and a run of the
+48 dB). DOUT is read in the middle of each bit. In the clean-clone CI run of revision bd1c0cb (model, tt; a run takes about 16 min on one core) the packet had 0 bit errors, and a run of the
 same length with the same noise and no signal gave no DOUT edge after 1 ms,
 with the filtered floor's mean 3.70 mV and its highest point 5.94 mV over
 the idle level against a trip of 12.75 mV. Both noise sources are white
@@ -216,10 +215,7 @@ estimated wire loads, and the threshold rows on the extracted detector,
 filter and comparator at the three corners. On the extracted blocks the trip,
 release and hysteresis are 13.40, 8.30 and 5.10 mV at tt, 13.69, 9.19 and
 4.49 mV at slow_cold and 13.21, 7.68 and 5.53 mV at fast_hot, against 12.69,
-9.10 and 3.59 mV on the schematic at tt (`signoff sim
-signoff/chain_drawn.toml threshold`, nominal devices, on this revision's
-layout). A layout fault, replica_unit_on_env (the n-side unit of the
-detector's replica drained into ENV), is caught by LVS. The VGA's bias, decode and hold
+9.10 and 3.59 mV on the schematic at tt (threshold bench of `signoff/chain_drawn.toml`, extracted, nominal devices, clean-clone CI run of revision bd1c0cb). These rows run without noise, as the schematic's threshold rows do, so they place the trip and release but say nothing of the floor that the detector rectifies from noise; the rows in noise (detect bench) still run the schematic chain. A layout fault, replica_unit_on_env (the n-side unit of the detector's replica drained into ENV), is caught by LVS. The VGA's bias, decode and hold
 logic, its other stage sizes and the receiver's top cell are not drawn yet.
 
 | Cell | Size | Area | Matching |
