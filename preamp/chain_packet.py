@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, chain_model, measure, model, packet, spice
+from . import chain, chain_model, detection, measure, model, packet, spice
 from .measure import MeasureError
 
 SETTING = 48
@@ -61,8 +61,7 @@ def dout_bits(table, count, start=packet.LEAD_IN, bit_rate=packet.BIT_RATE):
     time = table["time"]
     if middles[0] < time[0] or middles[-1] > time[-1]:
         raise MeasureError(f"the record spans {time[0]:g} to {time[-1]:g} s, not every bit's middle")
-    supply = float(np.median(table["vdd_v"]))
-    return (np.interp(middles, time, table["dout"]) > supply / 2).astype(int)
+    return np.array([int(detection.is_high(table, at)) for at in middles])
 
 
 def edges_after(table, after):
