@@ -5,8 +5,12 @@ The preamplifier takes a floating piezo transducer with a 200 kHz resonance
 and gives a differential output with a gain near 19.3 dB from 6.7 kHz to
 660 kHz. It is an analog IP block in IHP SG13G2 for an underwater sensor-node
 chip, and runs from the node's 0.8 V rail (VDD) with 1.2 V (VDDH) for its
-error amplifiers. It draws about 6.1 uW and refers 4.4 uV rms of noise to its
-input between 175 and 225 kHz at tt.
+error amplifiers. It draws about 6.1 uW. Its noise between 175 and 225 kHz
+is 4.4 uV rms at tt, referred to the differential voltage at the pins, where
+the 70 uV sensitivity is also taken, and it includes the transducer's
+resistor noise. A ``.noise`` run that takes the transducer model's internal
+source as its input refers the noise to that source instead, which the pins
+see only in part, so it reads higher.
 
 Design
 ------
@@ -25,17 +29,24 @@ so the core NMOS and its replica run at the same drain voltage and the
 current is the count of fingers (2.5 uA for each core). A PMOS replica sets
 VBP. The output DC level of each side is held at mid-rail by bulk feedback:
 a folded-cascode error amplifier on VDDH compares its output with VREF and
-integrates the error onto a 5 pF cap_cmim at the core PMOS n-well. No bias
+integrates the error onto a 5 pF cap_cmim at the core PMOS n-well, so each
+output sits at VREF. No bias
 loop loads the input gates, and the bulk loop crosses over near 7 kHz, more
 than a decade below the band.
 
-VREF is VDD/2 from two rhigh strings. The gate pseudo-resistors are biased by
+VREF comes from two rhigh strings across VDD. It is VDD/2 with no load, and
+the replica of the input pseudo-resistors, which draws its current from VREF,
+pulls it a little below, so the outputs' distance from VDD/2 in the start-up
+and supply-step rows is mostly that pull. The gate pseudo-resistors are biased by
 replica pairs on the IPR current, near 0.09 Gohm. The input pseudo-resistors
 hold each pin at VREF through 0.2 to 0.4 Gohm, biased by a replica pair of
 their own on VREF that carries 2.5 nA, and the replica's gate node is the VPR
-pin. A power-on reset holds
-every gate on its replica and both inputs on VREF until 0.3 to 1 ms after the
-later of the two supplies is up.
+pin. On a supply ramp that is short against the reset's timing constant
+(13 pF and 57 Mohm, about 0.74 ms), a power-on reset holds every gate on its
+replica and both inputs on VREF until 0.3 to 1 ms after the later of the two
+supplies is up. On a 10 ms ramp of both supplies the timing node never
+reaches the inverter's threshold and the reset does not assert, so this hold
+does not apply.
 
 .. code-block:: text
 
@@ -53,7 +64,7 @@ later of the two supplies is up.
             its drain servo on VDDH (4 pF on VBN), sinks
             pr_bias: replica pairs for the gate pseudo-resistors        --> VPRN VPRP
   VPR   o-- gate node of the input pseudo-resistors' replica (in pr_bias)
-  VDD   o-- vref_div: two rhigh strings                                  --> VREF = VDD/2
+  VDD   o-- vref_div: two rhigh strings                                  --> VREF near VDD/2
   VDD, VDDH o-- por: rhigh and cmim delay, inverter chain                 --> RST, RSTB
 
 Pins
@@ -73,7 +84,7 @@ Pins
      - transducer terminals, for a floating source
    * - OUTP, OUTN
      - out
-     - VDD/2
+     - VREF, near VDD/2
      - differential output, each into 2 pF
    * - VDD
      - supply
@@ -204,7 +215,9 @@ differential spur of the ripple_spur row is what mismatch turns into signal.
 .. figure:: loops.png
 
    Loop gains of the capacitive loop and of the bulk loop (common and
-   differential mode), with their phase margins, extracted layout.
+   differential mode), with their phase margins, extracted layout. The
+   capacitive loop is broken in one channel while the other stays closed,
+   so its common-mode margin is not in the figure.
 
 .. figure:: ripple.png
 
@@ -362,7 +375,8 @@ unless it names the chain model or the drawn blocks.
    * - DOUT
      - out
      - VDD logic, into 20 fF
-     - high while a burst is detected, held low during the reset
+     - high while a burst is detected, held low during the reset, which
+       a 10 ms supply ramp does not assert
 
 Gain and power at each setting, tt, nominal devices (``signoff sim
 signoff/receiver.toml vga power --corner tt --samples 0`` at revision
@@ -404,7 +418,10 @@ signoff/receiver.toml vga power --corner tt --samples 0`` at revision
 
 The trip of ENVF - REFF is 10.4 to 13.8 mV and the release 6.4 mV or more
 over the three corners and 10 mismatch samples, with at least 3.1 mV of
-hysteresis (threshold bench, detector, filter and comparator alone). On the
+hysteresis (threshold bench, detector, filter and comparator alone). These
+figures are read while the carrier's amplitude ramps from 0 to 0.3 V in
+1.5 ms and back, so they include the comparator's delay and are not static
+thresholds. On the
 drawn detector, filter and comparator, extracted, the trip is 13.2 to
 13.7 mV and the release 7.7 to 9.2 mV over the three corners on nominal
 devices (the same bench in ``signoff/chain_drawn.toml``). The

@@ -10,7 +10,8 @@ later. L1 to L8 come from a second review, of the replica, the layout, the
 model and the packet, made on the circuit as built. V1 to V10 come from a
 review of the receiver chain after the preamplifier was drawn, modelled and
 signed off. W1 to W10 come from a review of the chain as built, with runs of
-the detector, filter and comparator in seeded noise.
+the detector, filter and comparator in seeded noise. D1 concerns the
+documents.
 
 .. list-table::
    :header-rows: 1
@@ -389,3 +390,10 @@ the detector, filter and comparator in seeded noise.
      - The rows in noise run the chain from the VGA's input, with its noise
        sized in the same bench, and the sources set no breakpoints.
      - The CI time in the README.
+   * - D1
+     - The documents gave a superseded circuit's results, a reset on any
+       supply ramp, and noise, loop and threshold figures without their
+       conditions.
+     - minor
+     - Results regenerated, each statement narrowed.
+     - The README's Results and the datasheet.

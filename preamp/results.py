@@ -78,6 +78,13 @@ def limit_text(row):
     return "reported"
 
 
+# conditions of a locked row that its own wording leaves out
+CONDITIONS = {
+    "noise_in": "referred to the differential voltage at the pins, with the transducer's resistor noise",
+    "pm_cap_loop": "one channel broken while the other stays closed, so not the common-mode margin",
+}
+
+
 def source(row, netlist):
     bench = row["figure"].split(".")[0]
     if bench == "packet":
@@ -96,6 +103,8 @@ def table(runs, run_label):
         for name, row in rows_of(config).items():
             found = [(corner, value, netlist) for row_name, corner, value, netlist in values if row_name == name]
             about = row.get("about", name)
+            if name in CONDITIONS:
+                about += f" ({CONDITIONS[name]})"
             if row.get("stretch") and "stretch" not in about:
                 about += " (stretch)"
             unit = row.get("unit", "")

@@ -60,3 +60,13 @@ def test_table_refuses_missing_or_garbled_values(tmp_path):
     (tmp_path / "run" / "spec" / "values.csv").write_text("name,value\ngain_200k,19\n")
     with pytest.raises(MeasureError):
         results.table([(config, tmp_path / "run")], "a run")
+
+
+def test_table_adds_the_conditions_of_a_row(tmp_path):
+    config = tmp_path / "amp.toml"
+    config.write_text('[[spec]]\nname = "noise_in"\nfigure = "noise.vn_in_uv"\nmin = 0\nmax = 6.0\nunit = "uV"\n'
+                      'about = "noise"\n')
+    (tmp_path / "run" / "spec").mkdir(parents=True)
+    write_values(tmp_path / "run" / "spec" / "values.csv", [("noise_in", "tt", 4.4, "configured")])
+    lines = [line.strip() for line in results.table([(config, tmp_path / "run")], "a run").splitlines()]
+    assert f"* - noise ({results.CONDITIONS['noise_in']})" in lines

@@ -26,7 +26,7 @@ not drawn yet, so the receiver's rows simulate the chain as schematics.
 | `vga` | circuits/vga.spice | `vga_open` with that loop closed, for the block bench |
 | `envelope` | circuits/envelope.spice | AC-coupled PMOS detector pair into logarithmic NMOS loads, an identical idle replica, limiters that clamp ENV - REF to 40 to 49 mV |
 | `lowpass` | circuits/lowpass.spice | passive rhigh and cap_cmim filter near 2.1 kHz on both ENV and REF, with no bias |
-| `comparator` | circuits/comparator.spice | NMOS pair behind PMOS level shifters on VDDH, trips set by unit counts in a ratio mirror plus an rhigh offset on the reference side that holds the mean trip at 12 to 13 mV over temperature, a steered unit for the hysteresis, DOUT at VDD held low during the reset |
+| `comparator` | circuits/comparator.spice | NMOS pair behind PMOS level shifters on VDDH, trips set by unit counts in a ratio mirror plus an rhigh offset on the reference side that holds the mean trip at 12 to 13 mV over temperature, a steered unit for the hysteresis, DOUT at VDD held low during the reset (which a slow supply ramp does not assert, see Preamplifier) |
 | `receiver` | circuits/receiver.spice | `preamp_open` with its straps and the chain, with the chain's estimated wire loads and the 0.1 fF coupling budget into the gate nodes and inputs (`receiver_open` leaves the VGA's output-stage loop open) |
 
 Rows of `signoff/receiver.toml`: the chain as schematics with estimated
@@ -40,7 +40,10 @@ the transient operating point changed, and were not run again for this
 table. Power and the overload at 12 dB and tt were run with `signoff sim` on
 this revision's circuits (C). The detect bench runs the chain from the VGA's
 input in seeded noise, and the threshold bench the detector, filter and
-comparator alone. Gain-setting rows give the worst setting.
+comparator alone. The threshold bench ramps the carrier's amplitude from 0 to
+0.3 V in 1.5 ms and back, so its trip, release and hysteresis include the
+comparator's delay and are not static thresholds. Gain-setting rows give the
+worst setting.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
@@ -72,8 +75,8 @@ comparator alone. Gain-setting rows give the worst setting.
 | chain_packet_errors, chain_packet_quiet (model, tt, CI of bd1c0cb) | at most 1 bit, no DOUT edge | 0 bits, no edge | tt only | met |
 | threshold_drawn, release_drawn, hysteresis_drawn (extracted envelope, lowpass and comparator, nominal devices, CI of bd1c0cb) | 9 to 17 mV, at least 6 mV, at least 1 mV | 13.40, 8.30, 5.10 mV | 13.69 mV, slow_cold; 7.68 mV, fast_hot; 4.49 mV, slow_cold | met |
 
-The threshold bench's spread (10 samples at each corner, (A)) puts the
-3-sigma range of the trip at 9.8 to 15.3 mV at tt, 10.1 to 15.8 mV at
+The threshold bench's spread (10 samples at each corner, (A), on its 1.5 ms
+amplitude ramp) puts the 3-sigma range of the trip at 9.8 to 15.3 mV at tt, 10.1 to 15.8 mV at
 slow_cold and 9.7 to 15.1 mV at fast_hot, and the release 3 sigma below its
 mean at 6.2, 7.0 and 5.8 mV. The noise floor of ENVF - REFF with no signal
 (detect bench, CI of 04654f7) lies 4.5 to 5.5 mV over the idle level with a
@@ -165,11 +168,13 @@ capacitors so that the NMOS and PMOS gates take their own replica biases
 through pseudo-resistors. The NMOS replica runs at the core's own drain
 voltage, held at VREF by a servo amplifier that drives VBN, so the core current
 is set by the count of fingers (ten core fingers on four replica units). The
-output DC level of each side is held at mid-rail by bulk feedback: a
+output DC level of each side is held at VREF, near mid-rail, by bulk feedback: a
 folded-cascode error amplifier on the 1.2 V supply integrates the output error
-onto a cap_cmim at the core PMOS n-well. A power-on reset holds every gate on
-its replica and both inputs on VREF until 0.3 to 1 ms after both supplies are
-up.
+onto a cap_cmim at the core PMOS n-well. On a supply ramp that is short
+against the reset's timing constant (13 pF and 57 Mohm, about 0.74 ms), a
+power-on reset holds every gate on its replica and both inputs on VREF until
+0.3 to 1 ms after both supplies are up, and DOUT low with them. On a 10 ms
+ramp of both supplies the reset does not assert, so neither hold applies.
 
 ```
                  VDD 0.8 V                                      VDDH 1.2 V
@@ -187,7 +192,7 @@ up.
            its drain servo on VDDH (4 pF on VBN), sinks
            pr_bias: replica pairs for the gate pseudo-resistors        --> VPRN VPRP
  VPR   o-- gate node of the input pseudo-resistors' replica (in pr_bias)
- VDD   o-- vref_div: two rhigh strings                                  --> VREF = VDD/2
+ VDD   o-- vref_div: two rhigh strings                                  --> VREF near VDD/2
  VDD, VDDH o-- por: rhigh and cmim delay, inverter chain                 --> RST, RSTB
 ```
 
@@ -215,7 +220,7 @@ estimated wire loads, and the threshold rows on the extracted detector,
 filter and comparator at the three corners. On the extracted blocks the trip,
 release and hysteresis are 13.40, 8.30 and 5.10 mV at tt, 13.69, 9.19 and
 4.49 mV at slow_cold and 13.21, 7.68 and 5.53 mV at fast_hot, against 12.69,
-9.10 and 3.59 mV on the schematic at tt (threshold bench of `signoff/chain_drawn.toml`, extracted, nominal devices, clean-clone CI run of revision bd1c0cb). These rows run without noise, as the schematic's threshold rows do, so they place the trip and release but say nothing of the floor that the detector rectifies from noise; the rows in noise (detect bench) still run the schematic chain. A layout fault, replica_unit_on_env (the n-side unit of the detector's replica drained into ENV), is caught by LVS. The VGA's bias, decode and hold
+9.10 and 3.59 mV on the schematic at tt (threshold bench of `signoff/chain_drawn.toml`, extracted, nominal devices, clean-clone CI run of revision bd1c0cb). They are read on the bench's 1.5 ms amplitude ramp and include the comparator's delay, so they are not static thresholds. These rows run without noise, as the schematic's threshold rows do, so they place the trip and release but say nothing of the floor that the detector rectifies from noise; the rows in noise (detect bench) still run the schematic chain. A layout fault, replica_unit_on_env (the n-side unit of the detector's replica drained into ENV), is caught by LVS. The VGA's bias, decode and hold
 logic, its other stage sizes and the receiver's top cell are not drawn yet.
 
 | Cell | Size | Area | Matching |
@@ -252,11 +257,11 @@ row of the preamplifier: every row of the specification is met.
 | gain_200k | 18.0 to 21.0 dB | 19.33 dB | 19.21 dB, fast_hot | extracted | met |
 | gain_200k_drawn | 18.0 to 21.0 dB | 19.33 dB | 19.21 dB, fast_hot | extracted, top cell | met |
 | f_upper | at least 350 kHz | 664 kHz | 610 kHz, fast_hot | extracted | met |
-| noise_in | at most 6.0 uV rms | 4.37 uV | 5.06 uV, fast_hot | extracted | met |
+| noise_in (referred to the differential voltage at the pins, where the 70 uV sensitivity is taken, with the transducer's resistor noise) | at most 6.0 uV rms | 4.37 uV | 5.06 uV, fast_hot | extracted | met |
 | psrr_vdd (30 samples a corner) | at least 30 dB | 50.76 dB | 50.42 dB, slow_cold | extracted | met |
 | psrr_vdd_stretch | at least 40 dB | 50.76 dB | 50.42 dB, slow_cold | extracted | stretch, met |
 | startup_offset (10 samples a corner) | at most 15 mV | 3.53 mV | 4.05 mV, fast_hot | extracted | met |
-| pm_cap_loop | at least 50 deg | 113.8 deg | 113.8 deg, tt | extracted | met |
+| pm_cap_loop (one channel broken while the other stays closed, so the capacitive loop's common-mode margin is not in the figure) | at least 50 deg | 113.8 deg | 113.8 deg, tt | extracted | met |
 | pm_bulk_loop | at least 50 deg | 65.2 deg | 57.0 deg, fast_hot | extracted | met |
 | bulk_crossover | at most 17.5 kHz | 6.78 kHz | 7.28 kHz, fast_hot | extracted | met |
 | power_total | at most 8.5 uW at tt | 6.13 uW | tt only | extracted | met |
@@ -298,14 +303,14 @@ core row and its buses are mirror images about the axis.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | INP, INN | in | VREF through pseudo-resistors | transducer terminals, floating source |
-| OUTP, OUTN | out | VDD/2 | differential output, each into 2 pF |
+| OUTP, OUTN | out | VREF, near VDD/2 | differential output, each into 2 pF |
 | VDD | supply | 0.76 to 0.84 V | cores, replicas, divider, reset |
 | VDDH | supply | 1.08 to 1.32 V | error amplifiers |
 | VSS | supply | 0 V | ground and substrate |
 | IBIAS | in | 100 nA into the pin | reference for the tenfold mirror |
 | VPR | in/out | 0.03 to 0.25 V over the corners when left open | gate node of the input pseudo-resistors' own replica |
 | GAIN0, GAIN1 | in | VDD logic, static | 00 = 12 dB, 01 = 24 dB, 10 = 36 dB, 11 = 48 dB |
-| DOUT | out | VDD logic, into 20 fF | high while a burst is detected |
+| DOUT | out | VDD logic, into 20 fF | high while a burst is detected, low during the reset after a fast supply ramp |
 
 IBIAS keeps one value at every corner and sample, because there is no trim.
 VPR is best left open or decoupled, and the datasheet says what observing or
