@@ -96,7 +96,7 @@ def source(row, netlist):
 
 def table(runs, run_label):
     """An rst list-table of every row: limit, tt, worst and where, and source."""
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 14 10 10 12 20", "",
+    lines = [f".. list-table:: Rows of {run_label}", "   :header-rows: 1", "   :widths: 34 14 10 10 12 20", "",
              "   * - Row", "     - Limit", "     - tt", "     - Worst", "     - At", "     - Source"]
     for config, folder in runs:
         values = read_values(Path(folder) / "spec" / "values.csv")

@@ -240,7 +240,7 @@ layout` draws only the first.
 
 Every figure below comes from the extracted layout of `preamp_open`
 (transistors with Magic's junction areas and C-only wiring parasitics), from
-`.ci/run` on a clean clone of revision 7059607, whose `signoff run
+`.ci/run` on a clean clone of revision 5844b2f, whose `signoff run
 signoff/preamp.toml` ended in SIGNOFF PASS. gain_200k_drawn comes from
 `signoff run signoff/preamp_drawn.toml` in the same run, on the extracted top
 cell `preamp`. model_gain compares the behavioural model, fitted on the
@@ -254,39 +254,45 @@ row of the preamplifier: every row of the specification is met.
 
 | Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| gain_200k | 18.0 to 21.0 dB | 19.33 dB | 19.21 dB, fast_hot | extracted | met |
-| gain_200k_drawn | 18.0 to 21.0 dB | 19.33 dB | 19.21 dB, fast_hot | extracted, top cell | met |
+| gain_200k | 18.0 to 21.0 dB | 19.32 dB | 19.21 dB, fast_hot | extracted | met |
+| gain_200k_drawn | 18.0 to 21.0 dB | 19.32 dB | 19.21 dB, fast_hot | extracted, top cell | met |
 | f_upper | at least 350 kHz | 664 kHz | 610 kHz, fast_hot | extracted | met |
 | noise_in (referred to the differential voltage at the pins, where the 70 uV sensitivity is taken, with the transducer's resistor noise) | at most 6.0 uV rms | 4.37 uV | 5.06 uV, fast_hot | extracted | met |
-| psrr_vdd (30 samples a corner) | at least 30 dB | 50.76 dB | 50.42 dB, slow_cold | extracted | met |
-| psrr_vdd_stretch | at least 40 dB | 50.76 dB | 50.42 dB, slow_cold | extracted | stretch, met |
-| startup_offset (10 samples a corner) | at most 15 mV | 3.53 mV | 4.05 mV, fast_hot | extracted | met |
-| pm_cap_loop (one channel broken while the other stays closed, so the capacitive loop's common-mode margin is not in the figure) | at least 50 deg | 113.8 deg | 113.8 deg, tt | extracted | met |
-| pm_bulk_loop | at least 50 deg | 65.2 deg | 57.0 deg, fast_hot | extracted | met |
-| bulk_crossover | at most 17.5 kHz | 6.78 kHz | 7.28 kHz, fast_hot | extracted | met |
+| psrr_vdd (30 samples a corner) | at least 30 dB | 50.39 dB | 50.01 dB, slow_cold | extracted | met |
+| psrr_vdd_stretch | at least 40 dB | 50.39 dB | 50.01 dB, slow_cold | extracted | stretch, met |
+| startup_offset (10 samples a corner) | at most 15 mV | 4.52 mV | 5.05 mV, fast_hot | extracted | met |
+| pm_cap_loop (one channel broken while the other stays closed, so the capacitive loop's common-mode margin is not in the figure) | at least 50 deg | 113.9 deg | 113.9 deg, tt | extracted | met |
+| pm_bulk_loop | at least 50 deg | 63.6 deg | 57.3 deg, fast_hot | extracted | met |
+| bulk_crossover | at most 17.5 kHz | 6.77 kHz | 7.28 kHz, fast_hot | extracted | met |
 | power_total | at most 8.5 uW at tt | 6.13 uW | tt only | extracted | met |
-| burst_tt | at most 1 dB | 0.0014 dB | tt only | extracted | met |
-| burst | at most 1 dB | 0.0014 dB | 0.0016 dB, fast_hot | extracted | met |
+| burst_tt | at most 1 dB | 0.0015 dB | tt only | extracted | met |
+| burst | at most 1 dB | 0.0015 dB | 0.0016 dB, fast_hot | extracted | met |
 | ripple_spur (10 samples a corner) | reported | 0.28 mV | 0.29 mV, slow_cold | extracted | stretch |
 | model_gain | at most 0.5 dB | 0.32 dB | 0.33 dB, fast_hot | model against extracted | met |
 | packet_errors | at most 1 bit | 0 bits | tt only | model, noise from extracted | stretch, met |
-| startup_vdd_first (own row) | at most 15 mV | 0.058 mV | 0.138 mV, fast_hot | extracted | met |
-| startup_vddh_first (own row) | at most 15 mV | 0.058 mV | 0.138 mV, fast_hot | extracted | met |
-| supply_step_current (own row) | at most 20 % | 0.62 % | 2.68 %, fast_hot | extracted | met |
-| supply_step_offset (own row) | at most 15 mV | 0.074 mV | 0.207 mV, fast_hot | extracted | met |
-| pm_servo_loop (own row) | at least 50 deg | 67.3 deg | 67.3 deg, tt | extracted | met |
-| servo_settled (own row) | at most 20 mV | 5.65 mV | 5.65 mV, tt | extracted | met |
-| input_dc (own row, either leakage sign) | at most 50 mV | 0.71 mV | 2.25 mV, fast_hot | extracted, `signoff run` of 9c31462 | met |
+| startup_vdd_first (own row) | at most 15 mV | 2.12 mV | 2.27 mV, fast_hot | extracted | met |
+| startup_vddh_first (own row) | at most 15 mV | 2.12 mV | 2.27 mV, fast_hot | extracted | met |
+| supply_step_current (own row) | at most 20 % | 0.15 % | 2.75 %, fast_hot | extracted | met |
+| supply_step_offset (own row) | at most 15 mV | 2.12 mV | 2.29 mV, fast_hot | extracted | met |
+| pm_servo_loop (own row) | at least 50 deg | 65.7 deg | 65.7 deg, tt | extracted | met |
+| servo_settled (own row) | at most 20 mV | 5.64 mV | 5.64 mV, tt | extracted | met |
+| input_dc (own row, either leakage sign) | at most 50 mV | 0.70 mV | 2.25 mV, fast_hot | extracted | met |
 
-Under the 20 mV square ripple each output carries a 15.4 to 17.5 mV spur at
-200 kHz, which the floating transducer leaves as common mode; the differential
-spur of the ripple_spur row is what mismatch turns into signal.
+The bulk loop holds each output at VREF, and the replica of the input
+pseudo-resistors, which draws its current from VREF, pulls the divider's tap
+below VDD/2. The rows that read an output's distance from VDD/2 on nominal
+devices (startup_vdd_first, startup_vddh_first, supply_step_offset) therefore
+read mostly that pull, 1.75 to 2.29 mV over the corners (datasheet,
+Design). Under the 20 mV
+square ripple each output carries a 15.4 to 17.6 mV spur at 200 kHz, which
+the floating transducer leaves as common mode. The differential spur of the
+ripple_spur row is what mismatch turns into signal.
 
-The drawn top cell `preamp` is 752 x 382 um (287,450 um2), with zero DRC
-errors, an LVS match and 6.80 pF of wiring capacitance in all (`signoff run
-signoff/preamp_drawn.toml`).
-`make coupling` on the same layout prints the wiring capacitance into the
-gate nodes from the extraction of `preamp_open`:
+The drawn top cell `preamp` is 774.6 x 386.9 um (299,697 um2), with zero DRC
+errors, an LVS match and 6.16 pF of wiring capacitance in all (`signoff run
+signoff/preamp_drawn.toml` in the same run).
+`make coupling`, run on the same layout at revision 5844b2f, prints the
+wiring capacitance into the gate nodes from the extraction of `preamp_open`:
 
 | Gate node | from VDD | from OUTP | from OUTN |
 |---|---|---|---|
@@ -351,22 +357,23 @@ receiver's in `SIGNOFF OPEN`.
 
 CI installs numpy, pytest, klayout and matplotlib from PyPI, and `make` and `patch` from
 Debian where they are missing, and needs ngspice, OpenVAF and signoff on the
-machine. The last whole CI run, on a clean clone of revision bd1c0cb with 8
-cores and an empty HOME, passed (exit 0) in 103 min 58 s of wall time and
-579 CPU-minutes (user time summed over its runs), while `make sensitivity`
-ran beside it on two cores. pytest took 52 s, the drawn chain's
-configuration about 2 min, the preamplifier's two configurations about
-20 min, and the receiver's the rest: its spec check 3517 s and its faults
-1433 s. The receiver's transients behind the extracted preamplifier
-dominate, as in the run of revision cbc0aee (63 min 54 s, 352 CPU-minutes),
-where the three overload runs at 100 mV and 48 dB took 17 to 22 min, the
-three at 10 mV and 12 dB 8 to 9 min, the three bursts 6 to 10 min and the
-three ripple runs 5 to 6 min, and the detect bench's nine chain transients
-6.2 to 8.2 CPU-minutes each. Since then the chain model's comparison (13.5
-to 15.8 min a corner, and again on the planted model fault) and the chain
-packet (about 15 min at tt) were added. CI therefore stays above the 200
-CPU-minutes that fit a 2-core machine in 120 minutes, which stands in
-`signoff/pending`.
+machine. The last whole CI run, on a clean clone of revision 5844b2f with 8
+cores and an empty HOME, passed (exit 0) in 179 min 56 s of wall time and
+1020 CPU-minutes (user time summed over its runs). For its first 20 minutes
+the datasheet's benches ran beside it on three cores. pytest took 128 s, the
+drawn chain's configuration about 3.5 min, the preamplifier's two
+configurations about 27 min, and the receiver's the rest: its spec check
+6012 s and its faults 2877 s. In that run the three overload runs at 100 mV
+and 48 dB took 41 to 53 min, the chain model's comparison 20 to 29 min a
+corner and the chain packet 31 min. The same configurations took 103 min
+58 s and 579 CPU-minutes in the clean-clone CI run of revision bd1c0cb,
+made on the machine of an earlier session, where the receiver's spec check
+took 3517 s, so this machine ran the same runs about 1.7 times slower. Run
+on its own after that CI run, the packet bench's transient took 378 s here,
+against 208 s in the CI run of revision 7059607.
+The receiver's transients behind the extracted preamplifier dominate, and CI
+stays above the 200 CPU-minutes that fit a 2-core machine in 120 minutes,
+which stands in `signoff/pending`.
 
 ## Layout of the repository
 
