@@ -47,9 +47,19 @@ coupling: layout
 	signoff extract signoff/preamp.toml preamp_open
 	$(PYTHON) -m preamp.coupling build/extracted/preamp_open.spice preamp_open
 
+# The receiver's rows take most of the time. Once its spec check has ended, its fault copies use
+# two cores each, so the other configurations then run beside them; the receiver's own report
+# follows theirs.
 signoff: layout model
-	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	@rm -rf build/signoff/receiver build/signoff-receiver.log build/signoff-receiver.rc; mkdir -p build
+	status=0; \
+	{ signoff run signoff/receiver.toml > build/signoff-receiver.log 2>&1; echo $$? > build/signoff-receiver.rc; } & \
+	receiver=$$!; \
+	while kill -0 $$receiver 2>/dev/null && [ ! -d build/signoff/receiver/faults ]; do sleep 10; done; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -v '^signoff/receiver\.toml$$'); do \
 	  signoff run $$config || status=1; done; \
+	wait $$receiver; cat build/signoff-receiver.log; \
+	[ "$$(cat build/signoff-receiver.rc)" = 0 ] || status=1; \
 	echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open row)"; fi; \
 	exit $$status
 

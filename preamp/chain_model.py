@@ -95,10 +95,15 @@ def square_slope(step, clamp, drive=DETECTOR_DRIVE):
     return 2 * clamp * math.atanh(step / clamp) / drive ** 2
 
 
+# ngspice ends a run at its first error, which fails the fit in any case. Where the VGA block's
+# operating point fails (slow_cold, 36 dB), each later analysis took minutes to fail again.
+STOP_AT_FIRST_ERROR = ".control\nset strict_errorhandling\n.endc"
+
+
 def run_block(folder, name, header, cut=None):
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
-    return spice.simulate(where, name, header, block_body(name, cut))
+    return spice.simulate(where, name, header, STOP_AT_FIRST_ERROR + "\n" + block_body(name, cut))
 
 
 def run_receiver_bench(folder, name, header):

@@ -5,6 +5,11 @@
 .csparam stop_time={burst_start + burst_length + tail}
 .csparam target_amplitude={pin_amplitude}
 
+* The receiver's reltol of 1e-4 holds Newton's convergence; trtol 70 sets the truncation tolerance
+* back to ngspice's own (reltol 1e-3, trtol 7), which the clipped carrier's edges otherwise hold
+* to 2.5 times as many time points.
+.options trtol=70
+
 xsupplies vdd vddh ibias vpr supplies
 xfixture inp inn outp outn drive fixture
 xgain gain0 gain1 gain_levels
