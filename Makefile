@@ -47,19 +47,25 @@ coupling: layout
 	signoff extract signoff/preamp.toml preamp_open
 	$(PYTHON) -m preamp.coupling build/extracted/preamp_open.spice preamp_open
 
-# The receiver's rows take most of the time. Once its spec check has ended, its fault copies use
-# two cores each, so the other configurations then run beside them; the receiver's own report
-# follows theirs.
+# The receiver's rows take most of the time. Its configuration starts first; once its spec check
+# has ended and its fault copies run on two cores each, the other configurations start beside
+# them, all at once. Each report is kept in build/logs; the others' are printed once they have all
+# ended, then the receiver's. A missing report or exit code fails.
 signoff: layout model
-	@rm -rf build/signoff/receiver build/signoff-receiver.log build/signoff-receiver.rc; mkdir -p build
+	@rm -rf build/signoff/receiver build/logs; mkdir -p build/logs
 	status=0; \
-	{ signoff run signoff/receiver.toml > build/signoff-receiver.log 2>&1; echo $$? > build/signoff-receiver.rc; } & \
+	{ signoff run signoff/receiver.toml > build/logs/receiver.log 2>&1; echo $$? > build/logs/receiver.rc; } & \
 	receiver=$$!; \
 	while kill -0 $$receiver 2>/dev/null && [ ! -d build/signoff/receiver/faults ]; do sleep 10; done; \
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -v '^signoff/receiver\.toml$$'); do \
-	  signoff run $$config || status=1; done; \
-	wait $$receiver; cat build/signoff-receiver.log; \
-	[ "$$(cat build/signoff-receiver.rc)" = 0 ] || status=1; \
+	names=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | sed 's|^signoff/||; s|\.toml$$||' | grep -vx receiver); \
+	pids=""; for name in $$names; do \
+	  { signoff run signoff/$$name.toml > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc; } & \
+	  pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid; done; \
+	for name in $$names; do \
+	  cat build/logs/$$name.log || status=1; [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; done; \
+	wait $$receiver; cat build/logs/receiver.log || status=1; \
+	[ "$$(cat build/logs/receiver.rc 2>/dev/null)" = 0 ] || status=1; \
 	echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open row)"; fi; \
 	exit $$status
 

@@ -439,8 +439,11 @@ noise floor of ENVF - REFF with no signal lies 4.5 to 5.5 mV over the idle
 level with a sigma of 0.50 to 0.74 mV (detect bench in seeded noise). At
 70 uV and 48 dB DOUT rises 40 to 80 us into a burst and falls 0.12 to
 0.20 ms after its end, and after an overload of 10 mV at 12 dB or 100 mV at
-48 dB it falls within 0.46 ms of the end. The runs behind these figures are
-named in the results table of the README.
+48 dB it falls for the last time within 0.40 ms of the end. After the
+100 mV burst DOUT can drop and rise once more before that last fall, when
+the preamplifier's recovery swaps the saturated VGA's outputs (seen at tt
+and slow_cold; README, Receiver). The runs behind these figures are named
+in the results table of the README.
 
 Supply ripple at 48 dB, tt, nominal devices (``make ripple-tolerance``,
 revision 770ab2e, and the same bench at 50 and 60 mV; a square wave at
@@ -508,16 +511,16 @@ sets DOUT's delays.
      - tt
      - fast_hot
    * - DOUT rise after the burst's start
-     - 30.2 / 46.6 us
-     - 19.7 / 35.3 us
+     - 30.2 / 46.3 us
+     - 19.8 / 35.5 us
    * - DOUT fall after the burst's end
-     - 146.1 / 163.1 us
-     - 113.6 / 122.6 us
+     - 146.8 / 164.0 us
+     - 114.3 / 123.1 us
    * - ENVF - REFF at mid-burst
-     - 43.0 / 45.2 mV
+     - 43.0 / 45.5 mV
      - 48.9 / 45.1 mV
 
-The figures come from the clean-clone CI run of revision bd1c0cb, and ``signoff sim signoff/receiver.toml chain_model`` took 13.5 and 15.8 minutes a run. At
+The figures come from the clean-clone CI run of revision da566a5, where a run of the bench took 17 minutes. At
 slow_cold the VGA block bench finds no operating point at 36 and 48 dB, so
 the model is not fitted there. The comparator's speed, the detector's
 averaging pole, the VGA's output swing and the comparator's decision width

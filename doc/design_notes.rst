@@ -1118,3 +1118,85 @@ Comparator block bench on a false operating point
    which finds the right point, and the block bench stands in
    signoff/pending.
 
+
+CI time
+-------
+
+The figures of this section come from the clean-clone CI runs named in each
+entry, timed by the files of each run's folder, and from ngspice's own
+accounting (``.options acct``) of runs copied out of those folders.
+
+CI past its 120 minutes
+   The clean-clone CI run of revision 5844b2f took 179 min 56 s and 1020
+   CPU-minutes on 8 cores, and a CI run of the same revision on a machine
+   of the same kind stopped at its 120-minute limit inside the receiver's
+   spec check. In the 5844b2f run the receiver's spec check used its 8
+   cores for 100 min (733 CPU-minutes), but it started its longest runs
+   last: the overload runs at 100 mV and 48 dB (41 to 53 min) after 45 min,
+   the chain model (21 to 30 min a corner) and the chain packet (31 min)
+   after 65 to 69 min. Its faults check (48 min) gives each of its three
+   faults two cores; the chain model's fault ran tt and slow_cold first,
+   and the slow_cold fit, which fails, took 19 min before fast_hot could
+   start. The other three configurations (about 31 min) ran before it.
+   ngspice's accounting of the first 0.3 ms of the overload run at tt and
+   48 dB: 209 of its transient's 238 s went to loading the devices, over
+   6434 time points (1924 rejected), where the 250 ns step needs 1200. The
+   truncation tolerance, which the receiver's reltol of 1e-4 makes ten
+   times tighter than ngspice's own, set the step. Fixes:
+
+   1. The receiver's rows stand with the benches of the longest runs first,
+      because signoff starts the runs in the order of the rows.
+   2. The burst, overload and chain model's strong-burst decks set trtol
+      70, which brings the truncation tolerance back to ngspice's own
+      (reltol 1e-3, trtol 7) while Newton keeps reltol 1e-4. The same
+      0.3 ms then took 2541 time points and 153 s. In the clean-clone CI
+      run of revision c3580c8, stopped after 40 minutes, the overload runs
+      took 10 to 28 min, the chain model 17 min at tt and fast_hot and the
+      burst 8.6 and 9.3 min at tt and fast_hot. Against the 5844b2f run, the overload's fall
+      moved by at most 8 us (0.389 to 0.397 ms at slow_cold and 48 dB) and
+      its preamplifier offset by at most 5 uV, the burst's rise and fall at
+      tt and fast_hot by at most 3 us, and the chain model's errors by at most 0.4 us and
+      0.33 mV.
+   3. The chain model's block fits stop at their first ngspice error, which
+      fails the fit in any case: the slow_cold run then failed in 2.1 min
+      instead of 20.7.
+   4. ``make signoff`` starts the receiver's configuration first and the
+      others once its faults check has begun, beside its fault copies.
+
+   The clean-clone CI run of revision da566a5, with these fixes, passed in
+   114 min 12 s and 807 CPU-minutes on the same machine as the 5844b2f run:
+   the receiver's spec check took 4040 s (534 CPU-minutes on 8 cores), and
+   its faults check 2692 s beside the other configurations, which ran one
+   after another (the preamplifier's spec check 1930 s). The faults check
+   ended with the faulty VGA at slow_cold and 48 dB, which started 15 min
+   in, after the runs at 12 and 36 dB (14 and 15 min), and reached the
+   bench's 30-minute limit. This revision runs vga_gain's settings from
+   48 dB down, so that this run starts first, and starts the other
+   configurations all at once; that change was tried with a stub in place
+   of signoff, and not in a whole CI run.
+
+   Two attempts failed. ``.options klu`` ran the first 0.8 ms of the
+   overload run in 902 s, against 842 s with ngspice's Sparse 1.3. And
+   trtol 70 in the detect bench's chain transient let the noise at the
+   detector's gates fall 8 to 12 % below .noise (source_error_pct -8.1 to
+   -12.1 %, against -0.5 to -4.2 % before, in a row of 10 %), and of the
+   eight runs that had ended when that CI run was stopped, three stopped
+   with timestep too small, so that bench keeps trtol 7.
+
+DOUT drops once after the strong burst at 48 dB
+   In the c3580c8 run, the overload run at tt and 48 dB gave four DOUT
+   edges: DOUT fell 0.186 ms after the end of the 100 mV burst, rose 10 us
+   later and fell for good at 0.300 ms; the 5844b2f run, with trtol 7,
+   fell once there, at 0.294 ms, but at slow_cold and 48 dB it fell 0.225
+   ms after the burst, rose 31 us later and fell for good at 0.389 ms, as
+   the runs with trtol 70 do there. A copy of that run with ENV, REF, ENVF, REFF, VP
+   and VN written (trtol 70) shows the cause, a circuit one: the
+   preamplifier's outputs come out of the burst 50 mV apart, which holds
+   the VGA saturated one way, and as that difference crosses zero, 0.17 ms
+   after the burst, the VGA's outputs swap rails. The detector sees the
+   swap as a step, ENV - REF pulses to 42 mV for about 40 us, and ENVF -
+   REFF, then 8.7 mV and near the release, rises to 20.8 mV. Whether DOUT
+   has fallen before the swap is a race of a few microseconds, which the
+   tolerance decides. No row counts the overload's edges, and overload_fall
+   reads the last fall, so no row moves; a user should expect DOUT to drop
+   and rise once more within 0.3 ms after a burst that saturates the chain.

@@ -34,11 +34,10 @@ wire loads, behind the extracted preamplifier. The rows marked (A) come from
 the receiver runs of a CI run on a clean clone of revision a98a639 that was
 stopped after the vga bench at slow_cold and 24 dB ran past its time limit
 (its circuits are those of this revision, which changed only the transient
-operating point). The rows marked (B) come from the clean-clone CI run of
-revision 98194ef, before the first VGA stage, the comparator's offset and
-the transient operating point changed, and were not run again for this
-table. Power and the overload at 12 dB and tt were run with `signoff sim` on
-this revision's circuits (C). The detect bench runs the chain from the VGA's
+operating point). The other rows name the CI run they come from; the
+burst, overload and chain model rows come from the clean-clone CI run of
+revision da566a5, where their strong-burst decks first set trtol 70 (design
+notes, CI past its 120 minutes). The detect bench runs the chain from the VGA's
 input in seeded noise, and the threshold bench the detector, filter and
 comparator alone. The threshold bench ramps the carrier's amplitude from 0 to
 0.3 V in 1.5 ms and back, so its trip, release and hysteresis include the
@@ -62,16 +61,16 @@ worst setting.
 | quiet_noise, quiet_noise_end (3 samples, CI of 04654f7) | no DOUT edge after settling, low at the end | no edge, low | no edge, low | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
 | burst_noise rows (3 samples, CI of 04654f7) | rise within the burst, high through its last ms, fall within 1 ms, no other edge, low at the end | rise 0.040 to 0.053 ms, fall 0.13 to 0.18 ms | rise 0.073 ms, fall 0.20 ms, slow_cold | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
 | burst_noise_gain (3 samples, CI of 04654f7) | within 1 dB of the .ac gain | 0.00 to 0.09 dB | 0.27 dB, slow_cold | met in 8 of 9 runs; pending (tool), fast_hot sample 2 stops in ngspice |
-| burst_rise (70 uV, 48 dB, CI of 04654f7) | within the 2 ms burst | 0.060 ms | 0.079 ms, slow_cold | met |
-| burst_fall (CI of 04654f7) | within 1 ms of the end | 0.12 ms | 0.15 ms, slow_cold | met |
-| burst_edges (CI of 04654f7) | 2 edges | 2 | 2 | met |
-| overload_fall (CI of 04654f7; slow_cold at 48 dB from B) | within 1 ms of the end | 0.16 ms (12 dB), 0.29 ms (48 dB) | 0.46 ms at 48 dB, slow_cold (B); 0.20 ms at 12 dB, slow_cold | met |
-| overload_preamp, 2 ms after the end (CI of 04654f7; slow_cold at 48 dB from B) | at most 15 mV from mid-rail | 2.11 mV (12 dB), 2.06 mV (48 dB) | 2.27 mV, fast_hot, 12 dB | met |
+| burst_rise (70 uV, 48 dB, CI of da566a5) | within the 2 ms burst | 0.059 ms | 0.078 ms, slow_cold | met |
+| burst_fall (CI of da566a5) | within 1 ms of the end | 0.13 ms | 0.15 ms, slow_cold | met |
+| burst_edges (CI of da566a5) | 2 edges | 2 | 2 | met |
+| overload_fall (CI of da566a5) | within 1 ms of the end | 0.16 ms (12 dB), 0.30 ms (48 dB) | 0.40 ms at 48 dB, slow_cold; 0.20 ms at 12 dB, slow_cold | met |
+| overload_preamp, 2 ms after the end (CI of da566a5) | at most 15 mV from mid-rail | 2.11 mV (12 dB), 2.06 mV (48 dB) | 2.27 mV, fast_hot, 12 dB | met |
 | quiet_start (5 samples) | DOUT quiet 1 ms after release, low at the end | no edge | no edge in all 15 runs (CI of 04654f7) | met |
 | gain_change, gain_change_end (either coupling sign) | no DOUT edge after 1 ms, low at the end | no edge, low (one sign) | tt with the budget's own sign stops in ngspice at 245.9 us; the other 5 runs met (CI of 04654f7) | pending (tool) |
 | power_48 (CI of 04654f7) | at most 8.5 uW at tt | 8.40 uW | tt only | met |
 | ripple rows (nominal devices, CI of 04654f7) | no DOUT edge, burst seen within 0.5 ms, spur at most 15 uV | no edge, seen after 65 us, 12.1 uV | 13.1 uV, fast_hot | stretch, met |
-| chain_model_fall, chain_model_rise, chain_model_level (model against extracted preamplifier and schematic chain, CI of bd1c0cb) | within 50 us, 40 us, 5 mV | -16.9 us, -16.4 us, -2.2 mV | -16.9 us, tt; -16.4 us, tt; +3.8 mV, fast_hot; slow_cold not fitted | met at tt and fast_hot; pending |
+| chain_model_fall, chain_model_rise, chain_model_level (model against extracted preamplifier and schematic chain, CI of da566a5) | within 50 us, 40 us, 5 mV | -17.2 us, -16.0 us, -2.6 mV | -17.2 us, tt; -16.0 us, tt; +3.8 mV, fast_hot; slow_cold not fitted | met at tt and fast_hot; pending |
 | chain_packet_errors, chain_packet_quiet (model, tt, CI of bd1c0cb) | at most 1 bit, no DOUT edge | 0 bits, no edge | tt only | met |
 | threshold_drawn, release_drawn, hysteresis_drawn (extracted envelope, lowpass and comparator, nominal devices, CI of bd1c0cb) | 9 to 17 mV, at least 6 mV, at least 1 mV | 13.40, 8.30, 5.10 mV | 13.69 mV, slow_cold; 7.68 mV, fast_hot; 4.49 mV, slow_cold | met |
 
@@ -82,6 +81,18 @@ mean at 6.2, 7.0 and 5.8 mV. The noise floor of ENVF - REFF with no signal
 (detect bench, CI of 04654f7) lies 4.5 to 5.5 mV over the idle level with a
 sigma of 0.50 to 0.74 mV, so a chip at the release's 3-sigma edge at fast_hot keeps
 about 1.7 floor sigmas of release margin.
+
+After the 100 mV burst at 48 dB, DOUT can drop and rise once more before its
+last fall: the preamplifier's outputs leave the burst about 50 mV apart,
+which holds the VGA saturated one way, and as that difference crosses zero,
+0.17 ms after the burst at tt, the VGA's outputs swap rails and the detector
+sees a step. In the overload run at tt of the CI run of revision c3580c8
+(stopped after 40 minutes; trtol 70), DOUT fell 0.186 ms after the burst, rose
+10 us later and fell for good at 0.300 ms; with ngspice's trtol of 7 the CI run
+of revision 5844b2f showed the same at slow_cold (a fall 0.225 ms after the
+burst, a rise 31 us later, the last fall at 0.389 ms). The overload_fall row
+reads the last fall, and no row counts the overload's edges (design notes, DOUT drops once
+after the strong burst at 48 dB).
 
 The ripple rows are stretch rows: they are printed and gate nothing, and in
 CI they run nominal devices at every corner. In the CI run of 98194ef, with
@@ -103,9 +114,9 @@ mean square compressed into its clamp, the filter, and the comparator's trip
 and release. The `chain_model` bench fits it at each corner from the block
 benches and the threshold bench on the schematic, then runs it behind the
 preamplifier's model and the receiver on transistors (extracted
-preamplifier, schematic chain) on a 2 ms burst of 0.3 mV at 48 dB. In the clean-clone CI run of revision bd1c0cb, the model's DOUT led the transistors' by 16.4 and 15.7 us on the rise and 16.9
-and 9.0 us on the fall, and its ENVF - REFF at mid-burst was 2.2 mV low and
-3.8 mV high, at tt and fast_hot (rows of 40 us, 50 us and 5 mV). Each run took 13.5 to 15.8 minutes in `signoff sim`. At slow_cold the VGA block bench finds no
+preamplifier, schematic chain) on a 2 ms burst of 0.3 mV at 48 dB. In the clean-clone CI run of revision da566a5, the model's DOUT led the transistors' by 16.0 and 15.8 us on the rise and 17.2
+and 8.8 us on the fall, and its ENVF - REFF at mid-burst was 2.6 mV low and
+3.8 mV high, at tt and fast_hot (rows of 40 us, 50 us and 5 mV). Each run took 17 minutes in that CI run. At slow_cold the VGA block bench finds no
 operating point at 36 and 48 dB, so the fit stops and the rows stand in
 `signoff/pending`. The planted fault filter_corner_in_radians (the filter
 corner handed to the model as 2 pi times its value) moved the model's fall
@@ -326,7 +337,11 @@ overdriving it does.
 
 `make check` is the test command: it runs the Python tests, draws the layout
 (`make layout`, which writes `build/gds/preamp.gds`), then runs `signoff run`
-on every configuration in `signoff/` and prints `signoff/pending`.
+on every configuration in `signoff/` and prints `signoff/pending`. The
+receiver's configuration starts first; once its spec check has ended and its
+fault copies run on two cores each, the other configurations all start beside
+them. Each report is kept in `build/logs/`; the others' are printed once they
+have all ended, then the receiver's.
 `signoff/preamp.toml` holds every row of the specification and the project's
 own, judged on the extracted `preamp_open`. `signoff/preamp_drawn.toml` holds
 DRC, LVS and the gain of the drawn top cell `preamp`.
@@ -357,23 +372,23 @@ receiver's in `SIGNOFF OPEN`.
 
 CI installs numpy, pytest, klayout and matplotlib from PyPI, and `make` and `patch` from
 Debian where they are missing, and needs ngspice, OpenVAF and signoff on the
-machine. The last whole CI run, on a clean clone of revision 5844b2f with 8
-cores and an empty HOME, passed (exit 0) in 179 min 56 s of wall time and
-1020 CPU-minutes (user time summed over its runs). For its first 20 minutes
-the datasheet's benches ran beside it on three cores. pytest took 128 s, the
-drawn chain's configuration about 3.5 min, the preamplifier's two
-configurations about 27 min, and the receiver's the rest: its spec check
-6012 s and its faults 2877 s. In that run the three overload runs at 100 mV
-and 48 dB took 41 to 53 min, the chain model's comparison 20 to 29 min a
-corner and the chain packet 31 min. The same configurations took 103 min
-58 s and 579 CPU-minutes in the clean-clone CI run of revision bd1c0cb,
-made on the machine of an earlier session, where the receiver's spec check
-took 3517 s, so this machine ran the same runs about 1.7 times slower. Run
-on its own after that CI run, the packet bench's transient took 378 s here,
-against 208 s in the CI run of revision 7059607.
-The receiver's transients behind the extracted preamplifier dominate, and CI
-stays above the 200 CPU-minutes that fit a 2-core machine in 120 minutes,
-which stands in `signoff/pending`.
+machine. The last whole CI run, on a clean clone of revision da566a5 with 8
+cores and an empty HOME, passed (exit 0) in 114 min 12 s of wall time and 807
+CPU-minutes (user time summed over its runs). pytest took 110 s and the
+receiver's spec check 4040 s; its faults check (2692 s) ran beside the other
+configurations, of which the preamplifier's spec check took 1930 s. In that
+run the overload runs at 100 mV and 48 dB took 21 to 28 min, the chain
+model's comparison 17 min at tt and fast_hot, the chain packet 31 min and
+each detect run 16 to 32 min. The CI run of revision 5844b2f, before the changes in the
+design notes (CI past its 120 minutes), took 179 min 56 s and 1020
+CPU-minutes on this machine, and a CI run of that revision on another
+machine stopped at its 120-minute limit. In da566a5 the configurations
+beside the receiver's faults still ran one after another, and vga_gain ran
+its settings from 12 dB up; this revision starts them all at once and runs
+the settings from 48 dB down, a change tried with a stub in place of
+`signoff` and not in a whole CI run. The receiver's transients behind the
+extracted preamplifier dominate, and CI stays above the 200 CPU-minutes that
+fit a 2-core machine in 120 minutes, which stands in `signoff/pending`.
 
 ## Layout of the repository
 
