@@ -49,27 +49,41 @@ coupling: layout
 
 # The receiver's rows take most of the time. Its configuration starts first; once its spec check
 # has ended and its fault copies run on two cores each, the other configurations start beside
-# them, all at once. Each report is kept in build/logs; the others' are printed once they have all
-# ended, then the receiver's. A missing report or exit code fails.
+# them, all at once. Each report is kept in build/logs and printed as soon as its run has ended,
+# after a line with the minutes since the start, so that a run stopped from outside still shows
+# which configurations had ended. A missing report or exit code fails.
 signoff: layout model
 	@rm -rf build/signoff/receiver build/logs; mkdir -p build/logs
-	status=0; \
-	{ signoff run signoff/receiver.toml > build/logs/receiver.log 2>&1; echo $$? > build/logs/receiver.rc; } & \
-	receiver=$$!; \
-	while kill -0 $$receiver 2>/dev/null && [ ! -d build/signoff/receiver/faults ]; do sleep 10; done; \
+	@status=0; start=$$(date +%s); \
+	minutes() { echo $$(( ($$(date +%s) - start) / 60 )); }; \
+	launch() { { signoff run signoff/$$1.toml > build/logs/$$1.log 2>&1; echo $$? > build/logs/$$1.rc; } & \
+	  echo $$! > build/logs/$$1.pid; }; \
+	launch receiver; \
+	while kill -0 $$(cat build/logs/receiver.pid) 2>/dev/null && [ ! -d build/signoff/receiver/faults ]; do sleep 10; done; \
+	echo "receiver: spec check over after $$(minutes) min"; \
 	names=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | sed 's|^signoff/||; s|\.toml$$||' | grep -vx receiver); \
-	pids=""; for name in $$names; do \
-	  { signoff run signoff/$$name.toml > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc; } & \
-	  pids="$$pids $$!"; done; \
-	for pid in $$pids; do wait $$pid; done; \
-	for name in $$names; do \
-	  cat build/logs/$$name.log || status=1; [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; done; \
-	wait $$receiver; cat build/logs/receiver.log || status=1; \
-	[ "$$(cat build/logs/receiver.rc 2>/dev/null)" = 0 ] || status=1; \
+	for name in $$names; do launch $$name; done; \
+	left="$$names receiver"; \
+	while [ -n "$$left" ]; do \
+	  rest=""; \
+	  for name in $$left; do \
+	    if [ -f build/logs/$$name.rc ] || ! kill -0 $$(cat build/logs/$$name.pid) 2>/dev/null; then \
+	      sleep 1; echo "== $$name ended after $$(minutes) min"; cat build/logs/$$name.log || status=1; \
+	      [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "$$name: exit code $$(cat build/logs/$$name.rc 2>/dev/null || echo missing)"; status=1; }; \
+	    else rest="$$rest $$name"; fi; \
+	  done; \
+	  left=$$rest; [ -z "$$left" ] || sleep 10; \
+	done; \
 	echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no open row)"; fi; \
 	exit $$status
 
-check: test signoff
+# The Python tests run on one core beside the signoff runs, and their report follows them.
+check: $(SPICEINIT)
+	@rm -f build/test.log build/test.rc; \
+	{ $(PYTHON) -m pytest -q tests > build/test.log 2>&1; echo $$? > build/test.rc; } & \
+	status=0; $(MAKE) signoff || status=1; wait; \
+	echo "python tests:"; cat build/test.log || status=1; [ "$$(cat build/test.rc 2>/dev/null)" = 0 ] || status=1; \
+	exit $$status
 
 # the 128-bit packet through the model at tt, then through the chain model behind it, each with its
 # run time

@@ -335,13 +335,15 @@ overdriving it does.
 
 ## Use
 
-`make check` is the test command: it runs the Python tests, draws the layout
-(`make layout`, which writes `build/gds/preamp.gds`), then runs `signoff run`
-on every configuration in `signoff/` and prints `signoff/pending`. The
+`make check` is the test command: it runs the Python tests on one core
+beside the rest, draws the layout (`make layout`, which writes
+`build/gds/preamp.gds`), then runs `signoff run` on every configuration in
+`signoff/` and prints `signoff/pending`, then the tests' report. The
 receiver's configuration starts first; once its spec check has ended and its
 fault copies run on two cores each, the other configurations all start beside
-them. Each report is kept in `build/logs/`; the others' are printed once they
-have all ended, then the receiver's.
+them. Each report is kept in `build/logs/` and printed as soon as its run has
+ended, after a line with the minutes since the start, so that a CI run stopped
+from outside still shows which configurations had ended.
 `signoff/preamp.toml` holds every row of the specification and the project's
 own, judged on the extracted `preamp_open`. `signoff/preamp_drawn.toml` holds
 DRC, LVS and the gain of the drawn top cell `preamp`.
