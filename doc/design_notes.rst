@@ -1200,3 +1200,51 @@ DOUT drops once after the strong burst at 48 dB
    tolerance decides. No row counts the overload's edges, and overload_fall
    reads the last fall, so no row moves; a user should expect DOUT to drop
    and rise once more within 0.3 ms after a burst that saturates the chain.
+
+CI past its 120 minutes, a second time
+   The CI run of revision 5269176 on the CI machine stopped at its 120-minute
+   limit. It had printed nothing of signoff, because ``make signoff`` kept
+   every report until all configurations had ended, so the record does not
+   say how far it got; the clean-clone run of da566a5 here took 114 min 12 s
+   and 807 CPU-minutes, against a floor of about 101 min on 8 cores. Fix:
+   ``make signoff`` prints each report as soon as its run has ended, after a
+   line with the minutes since the start, and ``make check`` runs the Python
+   tests (110 s on one core) beside the signoff runs instead of before them.
+   The clean-clone CI run of revision 35dc906, with these two changes,
+   passed in 119 min 52 s and 914 CPU-minutes on the same 8-core machine six
+   hours after the da566a5 run, with the same simulation work: the receiver's
+   spec check was over after 76 min (67 in the da566a5 run), the receiver
+   ended after 118 min and the preamplifier after 119 min, so the CI stands
+   at its limit.
+
+   Attempts to make the receiver's transients cheaper, none kept. Each was
+   run on a copy of a signoff sim deck of this revision, at tt on nominal
+   devices, with ngspice's ``rusage all``. The first 2 ms of the detect
+   bench's chain transient, as it stands (gear, trtol 7, steps up to
+   0.4 us), took 292 s: 12720 time points, 3904 of them rejected, and 34290
+   iterations. Without its two noise sources the same 2 ms took 99 s and 5236
+   time points, so the noise sets the step.
+
+   1. The noise as a sum of its 7495 tones (a random-phase multisine of the
+      same spectrum, no PWL corners) took 12863 time points and 408 s: the
+      noise's content, not the corners of the PWL, sets the step, and the
+      tones cost time of their own.
+   2. Trapezoidal integration: trtol 10 took 142 s with the gates' rms
+      0.7 % under gear's at trtol 7, trtol 20 96 s and 2.3 % under; plain
+      trtol 7 stopped with timestep too small on node ibias at 0.586 ms.
+      With trtol 10 and xmu 0.45, run on all nine detect runs, slow_cold
+      sample 2 stopped the same way at 0.80 ms (fast_hot sample 3 at 0.42 ms
+      before xmu was set). The overload run at tt and 48 dB stopped on node
+      ibias at 0.10 to 0.12 ms under trapezoidal integration with xmu 0.5,
+      0.45 or 0.40, and with 1 pF from IBIAS to ground as well.
+   3. Gear with trtol 14 took 154 s, but the gates' rms fell 4.8 % under
+      trtol 7's (7.2 % under .noise over 1.3 to 2 ms, in a row of 10 %).
+      Gear with steps up to 0.2 us took 32581 iterations, 5 % fewer, and
+      0.25 us 33052.
+
+   The first 1.2 ms of the overload run at tt and 48 dB (trtol 70) took
+   662 s: 11516 time points, 2721 of them rejected, 49899 iterations, and
+   585 s of loading 3841 equations; the extracted preamplifier alone has
+   476 transistors, each finger a device. So the receiver's CI time stays
+   set by its transients behind the extracted preamplifier, and the
+   receiver_ci_time row in signoff/pending stays open.

@@ -374,23 +374,22 @@ receiver's in `SIGNOFF OPEN`.
 
 CI installs numpy, pytest, klayout and matplotlib from PyPI, and `make` and `patch` from
 Debian where they are missing, and needs ngspice, OpenVAF and signoff on the
-machine. The last whole CI run, on a clean clone of revision da566a5 with 8
-cores and an empty HOME, passed (exit 0) in 114 min 12 s of wall time and 807
-CPU-minutes (user time summed over its runs). pytest took 110 s and the
-receiver's spec check 4040 s; its faults check (2692 s) ran beside the other
-configurations, of which the preamplifier's spec check took 1930 s. In that
-run the overload runs at 100 mV and 48 dB took 21 to 28 min, the chain
-model's comparison 17 min at tt and fast_hot, the chain packet 31 min and
-each detect run 16 to 32 min. The CI run of revision 5844b2f, before the changes in the
-design notes (CI past its 120 minutes), took 179 min 56 s and 1020
-CPU-minutes on this machine, and a CI run of that revision on another
-machine stopped at its 120-minute limit. In da566a5 the configurations
-beside the receiver's faults still ran one after another, and vga_gain ran
-its settings from 12 dB up; this revision starts them all at once and runs
-the settings from 48 dB down, a change tried with a stub in place of
-`signoff` and not in a whole CI run. The receiver's transients behind the
-extracted preamplifier dominate, and CI stays above the 200 CPU-minutes that
-fit a 2-core machine in 120 minutes, which stands in `signoff/pending`.
+machine. The last whole CI run, on a clean clone of revision 35dc906 with 8
+cores and an empty HOME, passed (exit 0) in 119 min 52 s of wall time and 914
+CPU-minutes (user and system time of its runs), at CI's 120-minute limit.
+The receiver's spec check was over after 76 min; its faults check then ran
+beside the other configurations, all started at once, and the receiver and
+the preamplifier ended after 118 and 119 min. pytest (127 s) ran beside them.
+In that run the overload runs at 100 mV and 48 dB took 24 to 32 min, the
+chain model's comparison 19 to 20 min at tt and fast_hot, the chain packet
+34 min and each detect run 17 to 37 min. The clean-clone run of revision
+da566a5 on the same machine six hours before, with the same simulation work
+and the same figures, took 114 min 12 s and 807 CPU-minutes, and a CI run of
+revision 5269176 on the CI machine stopped at its 120-minute limit. The
+receiver's transients behind the extracted preamplifier dominate, and CI
+stays above the 200 CPU-minutes that fit a 2-core machine in 120 minutes,
+which stands in `signoff/pending`; the design notes (CI past its 120
+minutes, a second time) give the attempts to make those transients cheaper.
 
 ## Layout of the repository
 
