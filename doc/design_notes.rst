@@ -1217,9 +1217,9 @@ CI past its 120 minutes, a second time
    ended after 118 min and the preamplifier after 119 min, so the CI stands
    at its limit.
 
-   Attempts to make the receiver's transients cheaper, none kept. Each was
-   run on a copy of a signoff sim deck of this revision, at tt on nominal
-   devices, with ngspice's ``rusage all``. The first 2 ms of the detect
+   Attempts to make the receiver's transients cheaper, none kept. Unless
+   said otherwise, each was run on a copy of a signoff sim deck of this
+   revision, at tt on nominal devices, with ngspice's ``rusage all``. The first 2 ms of the detect
    bench's chain transient, as it stands (gear, trtol 7, steps up to
    0.4 us), took 292 s: 12720 time points, 3904 of them rejected, and 34290
    iterations. Without its two noise sources the same 2 ms took 99 s and 5236
@@ -1232,11 +1232,13 @@ CI past its 120 minutes, a second time
    2. Trapezoidal integration: trtol 10 took 142 s with the gates' rms
       0.7 % under gear's at trtol 7, trtol 20 96 s and 2.3 % under; plain
       trtol 7 stopped with timestep too small on node ibias at 0.586 ms.
-      With trtol 10 and xmu 0.45, run on all nine detect runs, slow_cold
-      sample 2 stopped the same way at 0.80 ms (fast_hot sample 3 at 0.42 ms
-      before xmu was set). The overload run at tt and 48 dB stopped on node
-      ibias at 0.10 to 0.12 ms under trapezoidal integration with xmu 0.5,
-      0.45 or 0.40, and with 1 pF from IBIAS to ground as well.
+      In signoff sim runs of the bench at every corner and sample, stopped
+      once a run had failed, fast_hot sample 3 stopped the same way at
+      0.42 ms with trtol 10, and with xmu 0.45 added, which carried that run
+      past the point, slow_cold sample 2 stopped at 0.80 ms. The overload run
+      at tt and 48 dB stopped on node ibias at 0.10 to 0.12 ms under
+      trapezoidal integration with xmu 0.5, 0.45 or 0.40, and with 1 pF from
+      IBIAS to ground as well.
    3. Gear with trtol 14 took 154 s, but the gates' rms fell 4.8 % under
       trtol 7's (7.2 % under .noise over 1.3 to 2 ms, in a row of 10 %).
       Gear with steps up to 0.2 us took 32581 iterations, 5 % fewer, and
