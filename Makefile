@@ -68,7 +68,7 @@ signoff: layout model
 	  rest=""; \
 	  for name in $$left; do \
 	    if [ -f build/logs/$$name.rc ] || ! kill -0 $$(cat build/logs/$$name.pid) 2>/dev/null; then \
-	      sleep 1; echo "== $$name ended after $$(minutes) min"; cat build/logs/$$name.log || status=1; \
+	      echo "== $$name ended after $$(minutes) min"; cat build/logs/$$name.log || status=1; \
 	      [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "$$name: exit code $$(cat build/logs/$$name.rc 2>/dev/null || echo missing)"; status=1; }; \
 	    else rest="$$rest $$name"; fi; \
 	  done; \
@@ -78,9 +78,9 @@ signoff: layout model
 	exit $$status
 
 # The Python tests run on one core beside the signoff runs, and their report follows them.
-check: $(SPICEINIT)
-	@rm -f build/test.log build/test.rc; \
-	{ $(PYTHON) -m pytest -q tests > build/test.log 2>&1; echo $$? > build/test.rc; } & \
+check:
+	@mkdir -p build; rm -f build/test.log build/test.rc; \
+	{ $(MAKE) test > build/test.log 2>&1; echo $$? > build/test.rc; } & \
 	status=0; $(MAKE) signoff || status=1; wait; \
 	echo "python tests:"; cat build/test.log || status=1; [ "$$(cat build/test.rc 2>/dev/null)" = 0 ] || status=1; \
 	exit $$status
